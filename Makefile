@@ -1,0 +1,91 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+BUILD := build
+COSIM_DIR := $(BUILD)/cosim
+RTL_DIR := $(BUILD)/rtl
+SEQUENCER_RTL := rtl/sequencer.sv rtl/hakea_seq_cosim.sv
+COSIM_LIB := $(COSIM_DIR)/hakea_seq_cosim.so
+
+VENV := $(BUILD)/venv
+
+export OMP_NUM_THREADS := 1
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: cosim test-rtl lint-rtl
+
+# D_COSIM LIBRARY
+# vlnggen names the library after its first .v argument, so the wrapper is
+# linked in under that name and -sv keeps SystemVerilog parsing. ngspice
+# lowers the case of paths, so the library path must stay lowercase.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(SEQUENCER_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/hakea_seq_cosim.sv $(COSIM_DIR)/hakea_seq_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- -sv --top-module hakea_seq_cosim --build-jobs 2 \
+		hakea_seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "FAIL: vlnggen made no $@"; exit 1; }
+
+# RTL CHECKS
+lint-rtl:
+	verilator --lint-only -Wall -sv --top-module hakea_seq_cosim $(SEQUENCER_RTL)
+
+# PYTHON
+# Benches and tests run the venv's python3, which PATH above puts first.
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test-rtl: lint-rtl $(COSIM_LIB) $(VENV)/.done
+	mkdir -p $(RTL_DIR)
+	iverilog -g2012 -o $(RTL_DIR)/sequencer_test_mode_low.vvp \
+		rtl/sequencer.sv tests/sequencer_test_mode_low_tb.sv
+	vvp -n $(RTL_DIR)/sequencer_test_mode_low.vvp | tee $(RTL_DIR)/sequencer_test_mode_low.log
+	grep -q '^PASS' $(RTL_DIR)/sequencer_test_mode_low.log
+	python3 -m unittest discover -s tests
+	rm -f $(RTL_DIR)/cosim_smoke.vcd
+	ngspice -b tests/cosim_smoke.sp > $(RTL_DIR)/cosim_smoke.log 2>&1 \
+		|| { cat $(RTL_DIR)/cosim_smoke.log; exit 1; }
+	PYTHONPATH=$(CURDIR) python3 tests/cosim_smoke_check.py tests/cosim_smoke.sp $(RTL_DIR)/cosim_smoke.vcd
+	python3 -m meas.sdo $(RTL_DIR)/cosim_smoke.vcd
+
+# SIGN-OFF AND TESTS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: build venv test chain selftest-corners supply-transient gain-crossing
+
+build: $(COSIM_LIB) $(VENV)/.done
+
+test: test-rtl
+	for config in $(CONFIGS); do \
+		signoff run $$config -j $$(nproc) | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
+		tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	done
+
+# MAIN JOB
+chain: build
+	signoff sim signoff/hakea.toml chain --corner tt
+
+# RECORDED RUNS
+# Too long for CI. Each writes its result to runs/, failures too.
+selftest-corners: build
+	mkdir -p runs
+	{ for corner in $(CORNERS); do \
+		signoff sim signoff/hakea.toml selftest --corner $$corner 2>&1 || echo "selftest at $$corner exited with $$?"; \
+	done; } | tee runs/selftest_corners.txt
+
+supply-transient: build
+	mkdir -p runs
+	{ signoff sim signoff/hakea.toml supply_transient --corner tt 2>&1 || echo "supply_transient exited with $$?"; \
+	  signoff sim signoff/hakea.toml supply --corner tt 2>&1 || echo "supply exited with $$?"; } | tee runs/supply_transient.txt
+
+gain-crossing: build
+	mkdir -p runs
+	{ signoff sim signoff/hakea.toml gain --corner ff_hot --at vdd=1.7 2>&1 || echo "gain exited with $$?"; } | tee runs/gain_ff_1v7_50c.txt

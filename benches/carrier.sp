@@ -1,0 +1,35 @@
+hakea-probe carrier at rest
+.include ../cells/hakea_top.sp
+.include macro_fixture.sp
+.param sig_uv=0 tone_hz=1k
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 1g
+
+* TEST MODE WITH THE CLOCK STOPPED
+* With TEST high the sequencer holds the mux in SHORT until the clock runs.
+Vtest test 0 {vdd}
+Vvtest vtest_s 0 0
+Rvtest vtest_s vtest 50
+Vclk clk_a 0 0
+Aclk [clk_a] [clk] stopped_clock
+.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+
+* Start the ring from one side instead of its balanced operating point.
+.ic v(xdut.xcore.xvco.n1)=0
+
+.control
+save tissue xdut.outp xdut.outn xdut.sel0 xdut.sel1 vdd
+tran 10n 200u
+let level = (vecmax(v(tissue)) + vecmin(v(tissue))) / 2
+meas tran t1 when v(tissue)=$&level rise=5
+meas tran t2 when v(tissue)=$&level rise=25
+let rest_khz = 20 / (t2 - t1) / 1e3
+print rest_khz
+let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
+meas tran lna_cm_v avg lna_cm from=100u to=200u
+let sel_code = (v(xdut.sel0) - v(xdut.sel1)) / v(vdd)
+meas tran sel_short avg sel_code from=100u to=200u
+.endc
+.end

@@ -1,0 +1,27 @@
+hakea-probe electrode to tissue, 1 kHz tone
+.include ../cells/hakea_top.sp
+.include macro_fixture.sp
+.param sig_uv=200 tone_hz=1k
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 1g
+
+* CLOCK STOPPED
+Vclk clk_a 0 0
+Aclk [clk_a] [clk] stopped_clock
+.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+
+* Start the ring from one side instead of its balanced operating point.
+.ic v(xdut.xcore.xvco.n1)=0
+
+.control
+save tissue xdut.outp xdut.outn
+tran 100n 2.5m
+wrdata tissue.txt v(tissue)
+let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
+meas tran lna_cm_v avg lna_cm from=0.5m to=2.5m
+let lna_diff = v(xdut.outp) - v(xdut.outn)
+meas tran lna_out_pp pp lna_diff from=0.5m to=2.5m
+.endc
+.end

@@ -1,0 +1,52 @@
+LNA input noise with electrodes and mux
+.include ../cells/hakea_mux.sp
+.include ../cells/hakea_step.sp
+.include ../cells/hakea_lna.sp
+
+* KLU breaks .noise.
+.option sparse
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IB ib 0 0.5u
+RB ib 0 100meg
+VSET settle 0 0
+VSETB settleb 0 {vdd}
+
+* ELECTRODES
+VSIG sig 0 dc 0 ac 1
+CEP sig ep 1n
+REP ep elp 20k
+CEN 0 en 1n
+REN en eln 20k
+
+* MUX IN ELECTRODE, STEP DIVIDER IDLE
+VSEL1 sel1 0 0
+VSEL0 sel0 0 0
+VTEST vtest 0 0
+Xstep vtest 0 tap1 tap0 hakea_step
+Xmux vdd 0 elp eln tap1 tap0 sel1 sel0 inp inn hakea_mux
+
+Xlna vdd 0 inp inn outp outn ib settle settleb hakea_lna
+
+* TRANSCONDUCTOR INPUT
+CGP outp 0 20f
+CGN outn 0 20f
+* WIRE LOAD
+CWP outp 0 30f
+* WIRE LOAD
+CWN outn 0 30f
+
+.control
+op
+let lna_cm_v = (v(outp) + v(outn)) / 2
+print lna_cm_v
+ac dec 10 100 10k
+let gain = mag(v(outp) - v(outn))
+meas ac lna_gain_1k find gain at=1k
+noise v(outp,outn) VSIG dec 40 300 6k
+setplot noise2
+let input_uvrms = inoise_total * 1e6
+print input_uvrms
+.endc
+.end

@@ -1,0 +1,26 @@
+hakea-probe normal-mode power
+.include ../cells/hakea_top.sp
+.include macro_fixture.sp
+.param sig_uv=0 tone_hz=1k
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 1g
+
+* CLOCK STOPPED
+Vclk clk_a 0 0
+Aclk [clk_a] [clk] stopped_clock
+.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+
+* Start the ring from one side instead of its balanced operating point.
+.ic v(xdut.xcore.xvco.n1)=0
+
+.control
+tran 20n 300u
+meas tran idd avg i(VDD) from=100u to=300u
+let normal_uw = -idd * v(vdd)[0] * 1e6
+print normal_uw
+let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
+meas tran lna_cm_v avg lna_cm from=100u to=300u
+.endc
+.end

@@ -1,0 +1,37 @@
+* Start-up from a supply ramp in normal mode, with RSTN and TEST left to their pulls. A deck that
+* includes this sets tramp (the ramp) and ibias_on (when IBIAS starts).
+.include ../cells/hakea_top.sp
+.include macro_fixture.sp
+.param sig_uv=0 tone_hz=1k
+
+* SUPPLY RAMP AND LATE REFERENCE
+VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Ibias vdd ibias dc 1u pwl(0 0 {ibias_on+1n} 0 {ibias_on+1u} 1u)
+Rbias vdd ibias 1g
+
+* CLOCK STOPPED
+Vclk clk_a 0 0
+Aclk [clk_a] [clk] stopped_clock
+.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+
+.control
+save xdut.outp xdut.outn xdut.carrier
+let ramp_end = @VDD[pwl][2]
+let ibias_end = @Ibias[pwl][4]
+let settle_from = ramp_end
+let record = 1.5e-3
+if ibias_end > ramp_end
+  let settle_from = ibias_end
+end
+let stop = settle_from + record
+tran 100n $&stop uic
+wrdata startup.txt v(xdut.outp) v(xdut.outn) v(xdut.carrier)
+echo "$&settle_from" > settle_from.txt
+
+* settled reference from the operating point at the final supply
+let final = @VDD[dc]
+alter @VDD[pwl] = [ 0 $&final 1 $&final ]
+alter @Ibias[pwl] = [ 0 1u 1 1u ]
+tran 100n 100u
+wrdata reference.txt v(xdut.outp) v(xdut.outn) v(xdut.carrier)
+.endc

@@ -1,0 +1,80 @@
+hakea-probe supply sensitivity at 50 Hz, input-referred
+.param mc_mm_switch=1
+.param sig_ac=0
+VDD vdd 0 dc {vdd} ac 0
+.include chain_fixture.sp
+
+.control
+save outp outn carrier2 vdd
+op
+let outp_op = v(outp)
+let outn_op = v(outn)
+let lna_cm_v = (outp_op + outn_op) / 2
+print lna_cm_v
+
+* LNA OUTPUT PER VOLT OF SUPPLY AND PER VOLT OF INPUT, AT 50 HZ
+alter vdd ac = 1
+ac lin 1 50 50
+let supply_diff = v(outp) - v(outn)
+let supply_cm = (v(outp) + v(outn)) / 2
+alter vdd ac = 0
+alter vsig ac = 1
+ac lin 1 50 50
+let lna_gain_50 = mag(v(outp) - v(outn))
+print lna_gain_50
+
+* STATIC SLOPES OF THE CORE FROM SHORT TRANSIENTS
+* Runs: operating point, differential input +20 mV, common mode +20 mV, supply +50 mV.
+setplot const
+let vp = op1.outp_op
+let vn = op1.outn_op
+let supply_diff_50 = ac1.supply_diff
+let supply_cm_50 = ac1.supply_cm
+let lna_gain = ac2.lna_gain_50
+let vs = @vdd[dc]
+let delta_in = 0.02
+let delta_supply = 0.05
+let carrier_hz = vector(4)
+let k = 0
+while k < 4
+  let p = vp
+  let n = vn
+  let s = vs
+  if k = 1
+    let p = vp + delta_in / 2
+    let n = vn - delta_in / 2
+  end
+  if k = 2
+    let p = vp + delta_in
+    let n = vn + delta_in
+  end
+  if k = 3
+    let s = vs + delta_supply
+  end
+  alter vcp dc = $&p
+  alter vcn dc = $&n
+  alter vdd dc = $&s
+  tran 50n 200u
+  let level = s / 2
+  meas tran period trig v(carrier2) val=$&level rise=5 targ v(carrier2) val=$&level rise=25
+  let carrier_hz[k] = 20 / period
+  destroy all
+  let k = k + 1
+end
+let slope_diff = (carrier_hz[1] - carrier_hz[0]) / delta_in
+let slope_cm = (carrier_hz[2] - carrier_hz[0]) / delta_in
+let slope_supply = (carrier_hz[3] - carrier_hz[0]) / delta_supply
+
+* COMPOSITION WITH PHASES
+let conversion = abs(slope_diff) * lna_gain
+let diff_term = slope_diff * supply_diff_50
+let cm_term = slope_cm * supply_cm_50
+let total = diff_term + cm_term + slope_supply
+let input_mv_per_v = 1000 * mag(total) / conversion
+let lna_diff_mv_per_v = 1000 * mag(diff_term) / conversion
+let lna_cm_mv_per_v = 1000 * mag(cm_term) / conversion
+let core_mv_per_v = 1000 * abs(slope_supply) / conversion
+print input_mv_per_v lna_diff_mv_per_v lna_cm_mv_per_v core_mv_per_v
+print slope_diff slope_cm slope_supply
+.endc
+.end

@@ -1,0 +1,7 @@
+.subckt hakea_core VDD VSS INP INN IB_GM IB_VCO CARRIER
+XGM VDD VSS INP INN IB_GM ICTL hakea_gm
+XVCO VDD VSS ICTL IB_VCO CARRIER hakea_vco
+
+* WIRE LOAD
+CW_ICTL ICTL VSS 20f
+.ends

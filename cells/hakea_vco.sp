@@ -1,0 +1,44 @@
+.subckt hakea_vco VDD VSS ICTL IB OUT
+* Every mirror device is built from 2 um by 4 um fingers, so the ratios carry no narrow-width error.
+
+* BIAS
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers for 0.25 uA, lvt for headroom at 1.7 V
+XMC ICTL ICTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, same as each PMOS starve device
+XMCR NBR ICTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, NMOS reference at a quarter of ICTL
+XMNR NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger
+
+* RING
+* The NMOS starve devices carry twice the PMOS current. With equal currents the balanced point of
+* the ring has almost no gain, and the ring takes hundreds of microseconds to start.
+XMP1 P1 ICTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, ICTL
+XMI1 N1 N3 P1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMJ1 N1 N3 Q1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMN1 Q1 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; eight fingers, twice ICTL
+XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4
+
+XMP2 P2 ICTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, ICTL
+XMI2 N2 N1 P2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMJ2 N2 N1 Q2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMN2 Q2 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; eight fingers, twice ICTL
+XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4
+
+XMP3 P3 ICTL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, ICTL
+XMI3 N3 N2 P3 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMJ3 N3 N2 Q3 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small switch, the MIM sets the delay
+XMN3 Q3 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; eight fingers, twice ICTL
+XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4
+
+* RESTORER
+* The first two stages are limited to 0.125 uA from IB, so the slow ring edge draws no more than
+* that, and the unlimited stages only see edges of a few tens of nanoseconds.
+XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA limit
+XMRP1 R1 N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load on N3
+XMRN1 R1 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load on N3
+XMRL2 RP2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA limit
+XMRP2 R2 R1 RP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMRN2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMRP3 R3 R2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, short crowbar on a 30 ns edge
+XMRN3 R3 R2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, short crowbar on a 30 ns edge
+XMRP4 OUT R3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the transmitter and the carrier buffer
+XMRN4 OUT R3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; drives the transmitter and the carrier buffer
+.ends

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, from the specification and the plan alone, by
+working concrete cases through it by hand. Nothing was simulated in the review. A second reading
+of the plan added R13 to R15. Each finding below is kept with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - After a supply ramp the LNA gates sit far from their operating point behind teraohm
+       pseudo-resistors, and settle in 10 ms to seconds. Benches that start from ``.op`` hide it.
+     - serious
+     - Settle switches closed by the power-on reset or RSTN low, and benches that start from a
+       supply ramp.
+     - ``startup`` row (RSTN left high), ``selftest`` bench from a ramp
+   * - DR2
+     - Leakage-biased pseudo-resistors lose a factor of 5 to 6 from tt to ff_hot, so a 0.5 Hz
+       high-pass lands at 2.5 to 3.2 Hz.
+     - serious
+     - Pseudo-resistors biased from a current replica fed by a share of IBIAS.
+     - ``highpass_corner`` row, and the gain bench once at ff, 1.7 V, 50 C (``make gain-crossing``)
+   * - DR3
+     - With the load capacitor between the outputs the common-mode loop sees 0.75 pF and crosses
+       over at 17 to 46 MHz with about 30 degrees of margin.
+     - serious
+     - At least 3 pF of MIM from each output to VSS.
+     - ``cmfb_stability`` row, loop broken at the tail gate with wire loads estimated
+   * - DR4
+     - Capacitive common-mode sensing alone has no gain at DC, so a tail mismatch of 2 to 3 %
+       rails the outputs in ``.op``.
+     - serious
+     - Sense through pseudo-resistors in parallel with the sense capacitors.
+     - every LNA deck prints ``lna_cm_v``, and the gain and stability rows at every corner
+   * - DR5
+     - SEL came from flops and CLK is stopped in the implant, so a missed reset can cut the
+       electrodes off.
+     - serious
+     - TEST low forces ELECTRODE through the decode without a clock, every flop has an asynchronous
+       reset, the power-on reset drives it, and the test pads have weak pulls.
+     - Icarus case ``tests/sequencer_test_mode_low_tb.sv`` in ``make test-rtl``
+   * - DR6
+     - Input Cgd across the 50 fF Cf and an uncascoded open-loop gain give an LNA gain of 66 to 78,
+       which puts the conversion gain near 9.8 Hz/uV at ss_cold.
+     - serious
+     - Cascoded input devices, and the core slope centred on the simulated LNA gain.
+     - ``conversion_gain`` row at ss_cold, with the gain bench printing ``lna_gain_1k``
+   * - DR7
+     - Analog clock edges cost 25 to 35 CPU-minutes for the self-test, and a 20 ms supply transient
+       per sample costs 2.4 CPU-hours.
+     - serious
+     - The sequencer's clock is a digital source, and the supply figure is composed from ``.ac``
+       and short transients.
+     - CI wall time printed by ``.ci/run``, and ``make supply-transient``
+   * - DR8
+     - The test-mode budget left out the LNA roll-off at 1 kHz, and the worst case reached 4.05 %.
+     - serious
+     - Low-pass of at least 10 kHz, one fixed factor K in the tester formula, core linearity 0.5 %.
+     - ``testmode_gain`` row (not built yet), the gain bench printing ``lowpass_khz``
+   * - DR9
+     - Flicker noise needs input devices of about 1 500 um2, so the noise gain is near 2.
+     - minor
+     - Budget corrected and the input devices sized on this trade.
+     - ``input_noise`` rows
+   * - DR10
+     - TX has no DC path, and a global rshunt would pull the LNA gates.
+     - minor
+     - 10 MOhm across the 1 nF of the tissue model.
+     - every whole-chain deck
+   * - DR11
+     - Reference branches were left out of the power budget.
+     - minor
+     - Budget completed, references ratioed down.
+     - ``normal_power`` row
+   * - DR12
+     - Recovery from a large artefact takes about 3 s at ss_cold, and no row covers it.
+     - minor
+     - RSTN doubles as a settle input for blanking.
+     - the datasheet (not written yet) and the model's record (not built yet)
+   * - R13
+     - Holding the common-mode sense node at its reference during settle opens the common-mode
+       loop, so a current mismatch drives the outputs to a rail, and the sense capacitors keep
+       that error for seconds after release.
+     - serious
+     - During settle the sense node is shorted to both outputs, which keeps the loop closed. The
+       settled values are taken from the operating point, and start-up also runs with mismatch.
+     - ``startup`` and ``startup_with_mismatch`` rows
+   * - R14
+     - The reset state of the mux in test mode was open. If it selects STEP_POS, the LNA stores
+       +1 mV as its zero, and the half-periods read 0 and -2 mV, a chord about 13 % off the best line.
+     - serious
+     - SHORT during reset with TEST high, held for 4 000 clocks after the settle switches open.
+     - ``selftest_step_symmetry`` row (LNA output steps about the rest level in SHORT)
+   * - R15
+     - On a 10 ms supply ramp an RC power-on reset ends near 1 V, and the LNA is left far from its
+       operating point. IBIAS arriving late has the same effect.
+     - serious
+     - The power-on delay is a share of IBIAS charging a MIM capacitor, gated by a supply level
+       detector, so it starts only when VDD has passed about 1.4 V and the reference conducts.
+     - ``startup_slow_ramp`` and ``startup_late_ibias`` rows

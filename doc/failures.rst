@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and the fix that went in.
+
+LNA
+---
+
+- **Output common mode and high-pass corner off in every simulation.** ngspice puts its default
+  gmin of 1 pS across every junction, which is more than the conductance of the teraohm
+  pseudo-resistors. At tt the high-pass read 1.74 Hz and the output common mode 1.02 V. Fixed by
+  ``gmin=1e-18`` in the sign-off configuration's SPICE options, which every bench then uses.
+- **Model bins end at L = 20 um.** A pseudo-resistor drawn at L = 40 um stopped ngspice. Fixed with
+  series stacks of L = 20 um devices.
+- **PMOS-input CMFB latched the outputs at VDD.** A long pfet needs 0.9 to 1.0 V of gate-source
+  voltage, so a PMOS pair has no headroom with its gates at mid-supply. Fixed with an NMOS pair and a
+  PMOS mirror into the tail diode.
+- **Tail current 7.2 uA instead of 5 uA.** A W = 2 um diode mirrored into one W = 40 um finger
+  carries the narrow-width effect as a ratio error. Fixed with unit fingers.
+- **Pseudo-resistor replica out of headroom.** A diode stack below the reference put its sink in
+  triode. Fixed by shifting up from the reference with a follower and then down through two diodes.
+- **High-pass 1.2 to 1.5 Hz at ff_hot.** A netlist slip tied the pseudo-resistor wells to the gate
+  node. Fixed by tying the wells to the output side.
+- **Common-mode phase margin of 25 degrees.** With a 1:12 CMFB tail the tail-gate pole sat near the
+  crossover. Fixed with a 1:6 ratio and 4 pF of MIM from each output to VSS.
+- **Input noise 4.3 uVrms.** With 5 pF input capacitors the input devices' gate capacitance set a
+  noise gain near 2. Fixed with Cin of 10 pF, Cf of 100 fF and wide, short PMOS inputs.
+- **PMOS input near triode at ff_hot** after the widening. Fixed by resizing the bias diode.
+
+Transconductor, ring and buffer
+-------------------------------
+
+- **Transconductor drew 3.7 uA.** Mirrors of W = 1 um against W = 8 um carried far more than their
+  ratio. Fixed by building every mirror from identical 2 um fingers.
+- **Ring did not start.** With equal PMOS and NMOS starve currents the balanced point has almost no
+  loop gain, and all three nodes settled at 0.85 V. Fixed with NMOS starve devices at twice the
+  PMOS current.
+- **No headroom at 1.7 V.** A regular pfet needs 1.0 to 1.1 V of gate-source voltage at 0.25 to
+  1 uA. Fixed with LVT PMOS for the diodes and mirrors.
+- **Carrier at 366 kHz and TX at 5.9 uA** with 1 uA of rest current and 0.71 pF per node. Fixed
+  with a rest current of 0.65 uA and 0.68 pF.
+- **Core slope 181 Hz/mV** with 1:4 output mirrors. Fixed with 1:3 mirrors and the degeneration
+  trimmed.
+- **Conversion gain 24.1 Hz/uV at tt.** The slope had been centred on an assumed LNA gain of 80,
+  and the simulated LNA gives 96.4 at 1 kHz. Fixed by lengthening the degeneration units from
+  54.5 um to 66 um.
+
+Mux, bias and power-on reset
+----------------------------
+
+- **Electrodes held at 0.47 V instead of VSS.** The PMOS halves of the transmission gates put a
+  well junction to VDD on the electrode nodes, and their leakage lifted the pseudo-resistor hold.
+  Fixed with NMOS-only switches, which carry the whole conduction near VSS anyway.
+- **ngspice stalled at the first time point at ss.** An nfet of W = 0.42 um and L = 20 um (the TEST
+  pull-down) sits on a model bin edge. Fixed with L = 16 um.
+- **Supply level detector never tripped at 1.8 V.** Two stacked PMOS diodes drop about 0.87 V each
+  at 25 nA. Fixed with one diode, which trips at 1.31 to 1.45 V over the corners.
+
+Sequencer in d_cosim
+--------------------
+
+- **SEL read ELECTRODE in test mode with the clock stopped.** Verilator starts every flop at zero
+  and sees no reset edge, so the SHORT reset value of the select register was never loaded. Fixed
+  by decoding SEL from the state flops, whose all-zero value is the SHORT settle.
+- **Self-test counts were garbage (31, 25615, ...).** With analog time steps of up to 100 ns, one
+  step spanned several clock edges, and d_cosim lost or misordered its input events. A reduced
+  deck with the real ring reproduced it in one minute. Fixed by a maximum step of 10 ns in the
+  selftest deck, under half a clock period.
+- **vlnggen named the library after its first .v argument** and wrote a hidden ``.so`` from ``.sv``
+  sources. Fixed by linking the wrapper as ``hakea_seq_cosim.v`` and passing ``-sv``.
+- **eprvcd writes initial values before any time stamp,** which the decoder rejected. The decoder
+  now takes them as time 0.
+- **ngspice exits 0 when d_cosim cannot load its library.** The decoder fails instead, because no
+  DONE rise is found, so the benches never pass on a missing library.
+
+Benches
+-------
+
+- **Start-up read as never settled.** The reference carrier was the mean over a run from the
+  operating point, which included the ring's first fast periods (536 kHz). Fixed by taking the
+  median of the second half of the reference run.
+- **Fixed voltages on the bias outputs forward-biased the drains at t = 0** in a ramp bench with
+  ``uic``. Fixed by ramping them with VDD.
