@@ -63,9 +63,10 @@ CORNERS := tt ss_cold ff_hot
 
 build: $(COSIM_LIB) $(VENV)/.done
 
+# signoff takes every core by default. nproc would print 1 here, since it obeys OMP_NUM_THREADS.
 test: test-rtl
 	for config in $(CONFIGS); do \
-		signoff run $$config -j $$(nproc) | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
 		tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 

@@ -76,6 +76,9 @@ Sequencer in d_cosim
 Benches
 -------
 
+- **CI ran every simulation one at a time.** The Makefile passed ``-j $(nproc)`` to signoff, and
+  GNU nproc obeys the ``OMP_NUM_THREADS=1`` that the Makefile exports, so it printed 1. Fixed by
+  leaving the core count to signoff, which takes every core by default.
 - **Start-up read as never settled.** The reference carrier was the mean over a run from the
   operating point, which included the ring's first fast periods (536 kHz). Fixed by taking the
   median of the second half of the reference run.
