@@ -21,11 +21,42 @@ instead of exponential in it and in threshold.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet), made by `signoff run signoff/hakea.toml` on this commit. The rows are those of
-the specification, followed by the project's own rows. Rows not built yet are listed in
+loads, no layout yet). The table is from `signoff run signoff/hakea.toml` in CI (`.ci/run` on a
+clean clone of commit a40bf42, which ended in SIGNOFF OPEN). The rows are those of the
+specification, followed by the project's own rows. Everything not met or not built is listed in
 `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| input_noise | at most 5 uVrms | 3.288 | 3.133 | 3.459 | met |
+| carrier_rest | 150 to 450 kHz | 241.9 | 231.0 | 257.2 | met on the schematic, layout not drawn |
+| conversion_gain | 10 to 40 Hz/uV | 20.41 | 18.10 | 23.47 | met |
+| linearity | at most 2 % | 0.546 | 0.301 | 0.300 | met |
+| highpass_corner | at most 2 Hz | 0.104 | 0.024 | 0.393 | met |
+| testmode_gain | at most 4 % | | | | not built (pending) |
+| supply_sensitivity, 10 samples | at most 30 mV/V | 3.44 to 5.97 | 4.24 to 7.06 | 3.17 to 7.57 | met |
+| normal_power | at most 45 uW | 33.82 | | | met |
+| chain_function | 10 to 40 Hz/uV | 20.41 | 18.04 | 23.65 | met |
+| selftest_function | 10 to 40 Hz/uV | 20.93 | 18.41 * | 24.19 * | met at tt |
+| lna_stability | at least 45 deg | 90.7 | 90.8 | 92.4 | met |
+| cmfb_stability | at least 45 deg | 64.6 | 53.2 | 69.9 | met |
+| startup | at most 1000 us | 7.7 | 3.3 | 6.6 | met |
+| model_agreement | at most 5 % | | | | not built (pending) |
+| sequencer_bench, _reset, _setup, _hold, _routing | | | | | not built (pending) |
+| input_noise_stretch | at most 3.5 uVrms | 3.288 | 3.133 | 3.459 | met (stretch) |
+| spike_f1 | at least 0.9 | | | | not built (stretch) |
+| startup_slow_ramp (own) | at most 1000 us | 1500 | 0 | 1500 | missed at tt and ff_hot (pending) |
+| startup_late_ibias (own) | at most 1000 us | 78.3 | 88.2 | 70.8 | met |
+| startup_with_mismatch (own), 3 samples | at most 1000 us | 7.6 to 8.7 | | | met |
+| selftest_step_symmetry (own) | at most 5 % | 0.027 | | | met |
+
+\* from `make selftest-corners` (`runs/selftest_corners.txt`), outside CI.
+
+A start-up figure of 1500 us means that the outputs had not settled by the end of the record. Other
+runs outside CI: the gain bench at ff, 1.7 V and 50 C gives a high-pass corner of 0.42 Hz
+(`runs/gain_ff_1v7_50c.txt`), and the 22 ms transient with 50 Hz ripple gives 4.43 mV/V at tt
+without mismatch, inside the 3.44 to 5.97 mV/V that the supply bench composes over its ten samples
+(`runs/supply_transient.txt`).
 
 ## Blocks
 
