@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 
 from meas import sdo
@@ -54,6 +55,17 @@ def frame_vcd(counts, sdo_values=None, lead_clocks=8, tail_clocks=4, first_clock
     return "\n".join(lines) + "\n"
 
 
+def record_file(folder, text):
+    path = os.path.join(folder, "sdo.vcd")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(text)
+    return path
+
+
+def known_record():
+    return frame_vcd([4000, 4096, 4000, 4096])
+
+
 def decode(text):
     changes = sdo.read_vcd(text, ["clk", "sdo", "done"])
     return sdo.decode_counts(changes)
@@ -90,14 +102,15 @@ class KnownAnswer(unittest.TestCase):
     def test_swapped_steps_change_sign(self):
         self.assertAlmostEqual(sdo.gain_hz_per_uv([4096, 4000, 4096, 4000]), -3.003003003, places=8)
 
-    def test_fixture_on_command_line(self):
-        result = run_cli(os.path.join(CASES, "sdo_known.vcd"))
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(
-            result.stdout.splitlines(),
-            ["count1 = 4000", "count2 = 4096", "count3 = 4000", "count4 = 4096",
-             "count_gain_hz_per_uv = 3.003"],
-        )
+    def test_record_on_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_cli(record_file(folder, known_record()))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(
+                result.stdout.splitlines(),
+                ["count1 = 4000", "count2 = 4096", "count3 = 4000", "count4 = 4096",
+                 "count_gain_hz_per_uv = 3.003"],
+            )
 
 
 class BadInput(unittest.TestCase):
@@ -112,12 +125,18 @@ class BadInput(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_truncated_record(self):
-        result = self.assert_rejected(os.path.join(CASES, "sdo_truncated.vcd"))
-        self.assertEqual(result.stdout, "")
+        # the record ends 150 lines before DONE rises
+        with tempfile.TemporaryDirectory() as folder:
+            text = "".join(known_record().splitlines(keepends=True)[:299])
+            result = self.assert_rejected(record_file(folder, text))
+            self.assertEqual(result.stdout, "")
 
     def test_garbled_record(self):
-        result = self.assert_rejected(os.path.join(CASES, "sdo_garbled.vcd"))
-        self.assertEqual(result.stdout, "")
+        with tempfile.TemporaryDirectory() as folder:
+            text = known_record().replace("#1218850\n", "#1218850@\n")
+            self.assertIn("#1218850@", text)
+            result = self.assert_rejected(record_file(folder, text))
+            self.assertEqual(result.stdout, "")
 
     def test_unknown_sdo_bit(self):
         values = [str(bit) for bit in [0, 1] * 32]
