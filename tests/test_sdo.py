@@ -55,13 +55,6 @@ def frame_vcd(counts, sdo_values=None, lead_clocks=8, tail_clocks=4, first_clock
     return "\n".join(lines) + "\n"
 
 
-def record_file(folder, text):
-    path = os.path.join(folder, "sdo.vcd")
-    with open(path, "w", encoding="ascii") as handle:
-        handle.write(text)
-    return path
-
-
 def known_record():
     return frame_vcd([4000, 4096, 4000, 4096])
 
@@ -76,6 +69,14 @@ def run_cli(path):
         [sys.executable, "-m", "meas.sdo", path],
         cwd=ROOT, capture_output=True, text=True, check=False,
     )
+
+
+def run_record(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "sdo.vcd")
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write(text)
+        return run_cli(path)
 
 
 class KnownAnswer(unittest.TestCase):
@@ -103,40 +104,35 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(sdo.gain_hz_per_uv([4096, 4000, 4096, 4000]), -3.003003003, places=8)
 
     def test_record_on_command_line(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = run_cli(record_file(folder, known_record()))
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertEqual(
-                result.stdout.splitlines(),
-                ["count1 = 4000", "count2 = 4096", "count3 = 4000", "count4 = 4096",
-                 "count_gain_hz_per_uv = 3.003"],
-            )
+        result = run_record(known_record())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(
+            result.stdout.splitlines(),
+            ["count1 = 4000", "count2 = 4096", "count3 = 4000", "count4 = 4096",
+             "count_gain_hz_per_uv = 3.003"],
+        )
 
 
 class BadInput(unittest.TestCase):
-    def assert_rejected(self, path):
-        result = run_cli(path)
+    def assert_rejected(self, result):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("count_gain_hz_per_uv", result.stdout)
         return result
 
     def test_missing_file(self):
-        result = self.assert_rejected(os.path.join(CASES, "no_such_record.vcd"))
+        result = self.assert_rejected(run_cli(os.path.join(CASES, "no_such_record.vcd")))
         self.assertEqual(result.stdout, "")
 
     def test_truncated_record(self):
-        # the record ends 150 lines before DONE rises
-        with tempfile.TemporaryDirectory() as folder:
-            text = "".join(known_record().splitlines(keepends=True)[:299])
-            result = self.assert_rejected(record_file(folder, text))
-            self.assertEqual(result.stdout, "")
+        # the record is cut 131 lines before DONE rises
+        result = self.assert_rejected(run_record("".join(known_record().splitlines(keepends=True)[:299])))
+        self.assertEqual(result.stdout, "")
 
     def test_garbled_record(self):
-        with tempfile.TemporaryDirectory() as folder:
-            text = known_record().replace("#1218850\n", "#1218850@\n")
-            self.assertIn("#1218850@", text)
-            result = self.assert_rejected(record_file(folder, text))
-            self.assertEqual(result.stdout, "")
+        text = known_record().replace("#1218850\n", "#1218850@\n")
+        self.assertIn("#1218850@", text)
+        result = self.assert_rejected(run_record(text))
+        self.assertEqual(result.stdout, "")
 
     def test_unknown_sdo_bit(self):
         values = [str(bit) for bit in [0, 1] * 32]
