@@ -22,6 +22,7 @@ Aclk [clk_a] [clk] stopped_clock
 .control
 save tissue xdut.outp xdut.outn xdut.sel0 xdut.sel1 vdd
 tran 10n 200u
+wrdata tissue.txt v(tissue)
 let level = (vecmax(v(tissue)) + vecmin(v(tissue))) / 2
 meas tran t1 when v(tissue)=$&level rise=5
 meas tran t2 when v(tissue)=$&level rise=25

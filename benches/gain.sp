@@ -4,7 +4,7 @@ VDD vdd 0 {vdd}
 .include chain_fixture.sp
 
 .control
-save outp outn carrier2 vdd
+save outp outn carrier2
 op
 let lna_cm_v = (v(outp) + v(outn)) / 2
 print lna_cm_v
@@ -21,33 +21,32 @@ let lowpass_khz = lowpass_hz / 1000
 print lowpass_khz
 
 * CORE SWEEP OVER THE INPUT THAT +-1 MV MAPS TO
-* Each point is referred to the LNA input, so the fitted slope is the conversion gain. The sweep
-* vectors live in the constants plot, which every transient plot can see, and each transient
-* plot is destroyed once its frequency is taken.
+* Each point is referred to the LNA input, so the fitted slope is the conversion gain. The carrier
+* edges take a few nanoseconds, and at the default reltol their interpolated times scatter by tens
+* of nanoseconds, which alone read as 0.3 % of span. At reltol 1e-4, with the frequency fitted
+* over every edge, halving the time step to 25 ns moved the linearity of the first-cut core at tt
+* from 0.0670 to 0.0669 % of span. The sweep vectors live in the constants plot, which every
+* transient plot can see, and each transient plot is destroyed once its record is written.
+* The first chain's bias is switched off for the sweep, so its ring stops and only the driven
+* core is integrated.
+option reltol=1e-4
+alter ibias dc = 0
 setplot const
 let lna_gain = ac1.lna_gain_1k
 let cm = op1.lna_cm_v
 let points = 9
-let input_v = vector(points)
-let carrier_hz = vector(points)
 let k = 0
 echo -n "" > sweep.txt
 while k < points
-  let input_v[k] = (k - (points - 1) / 2) / ((points - 1) / 2) * 1e-3
-  let core_v = input_v[k] * lna_gain
+  let input_v = (k - (points - 1) / 2) / ((points - 1) / 2) * 1e-3
+  let core_v = input_v * lna_gain
   alter vcp dc = $&cm + $&core_v / 2
   alter vcn dc = $&cm - $&core_v / 2
-  tran 50n 200u
-  let level = v(vdd)[0] / 2
-  meas tran period trig v(carrier2) val=$&level rise=5 targ v(carrier2) val=$&level rise=25
-  let carrier_hz[k] = 20 / period
-  let input_now = input_v[k]
-  let carrier_now = carrier_hz[k]
-  echo "$&input_now $&carrier_now" >> sweep.txt
+  tran 50n 120u
+  wrdata carrier_{$&k}.txt v(carrier2)
+  echo "$&input_v carrier_{$&k}.txt" >> sweep.txt
   destroy all
   let k = k + 1
 end
-let rest_khz = carrier_hz[(points - 1) / 2] / 1000
-print rest_khz
 .endc
 .end

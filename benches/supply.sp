@@ -55,6 +55,7 @@ while k < 4
   alter vcn dc = $&n
   alter vdd dc = $&s
   tran 50n 200u
+  wrdata carrier_{$&k}.txt v(carrier2)
   let level = s / 2
   meas tran period trig v(carrier2) val=$&level rise=5 targ v(carrier2) val=$&level rise=25
   let carrier_hz[k] = 20 / period

@@ -82,6 +82,7 @@ def main(argv=None):
     print(f"deviation_hz = {in_phase:.6g}")
     print(f"quadrature_hz = {quadrature:.6g}")
     print(f"gain_hz_per_uv = {in_phase / arguments.amplitude_uv:.6g}")
+    print(f"period_ratio_min = {numpy.median(frequencies) / frequencies.max():.6g}")
     if supply:
         hz_per_v = numpy.hypot(*supply[0]) / arguments.ripple_v
         print(f"supply_hz_per_v = {hz_per_v:.6g}")

@@ -38,7 +38,9 @@ def settle_time(start, reference, ramp_end, output_tolerance=0.02, carrier_toler
     level = (ref_carrier.max() + ref_carrier.min()) / 2
     _, ref_frequency = carrier_periods(ref_time, ref_carrier, level)
     # The ring starts from one side in the reference run too, so its first periods are left out.
-    settled = {"outp": ref_outp[0], "outn": ref_outn[0], "carrier": numpy.median(ref_frequency[len(ref_frequency) // 2 :])}
+    settled_frequency = ref_frequency[len(ref_frequency) // 2 :]
+    settled = {"outp": ref_outp[0], "outn": ref_outn[0], "carrier": numpy.median(settled_frequency),
+               "period_ratio_min": numpy.median(settled_frequency) / settled_frequency.max()}
 
     after = time >= ramp_end
     if after.sum() < 2:
@@ -78,6 +80,7 @@ def main(argv=None):
     print(f"settle_us = {settle * 1e6:.6g}")
     print(f"settled_cm_v = {(settled['outp'] + settled['outn']) / 2:.6g}")
     print(f"settled_carrier_khz = {settled['carrier'] / 1e3:.6g}")
+    print(f"period_ratio_min = {settled['period_ratio_min']:.6g}")
     return 0
 
 

@@ -1,0 +1,71 @@
+"""Conversion gain, linearity and carrier edges from the core sweep of the gain bench."""
+
+import argparse
+import os
+import sys
+
+import numpy
+
+from meas.linefit import FitError, best_line
+from meas.periods import PeriodError, fitted_frequency, period_ratio_min, read_carrier
+from meas.wave import WaveError
+
+
+def read_index(path):
+    """Pairs of (input referred to the LNA input in V, carrier record path) from the index file."""
+    try:
+        with open(path) as index:
+            lines = [line.split() for line in index if line.strip()]
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from None
+    points = []
+    for fields in lines:
+        if len(fields) != 2:
+            raise WaveError(f"{path}: line {' '.join(fields)!r} is not an input and a record")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise WaveError(f"{path}: {fields[0]!r} is not a number") from None
+        points.append((value, os.path.join(os.path.dirname(path), fields[1])))
+    if not points:
+        raise WaveError(f"{path}: no sweep points")
+    return points
+
+
+def measure(points, skip):
+    """Inputs, carrier frequencies and the worst period ratio over every point."""
+    inputs, frequencies, ratios = [], [], []
+    for value, record in points:
+        edges = read_carrier(record, skip)
+        inputs.append(value)
+        frequencies.append(fitted_frequency(edges))
+        ratios.append(period_ratio_min(edges))
+    return numpy.array(inputs), numpy.array(frequencies), min(ratios)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("index", help="lines of input (V, referred to the LNA input) and carrier record")
+    parser.add_argument("--skip", type=int, default=5, help="edges left out at the start of each record")
+    arguments = parser.parse_args(argv)
+
+    try:
+        inputs, frequencies, ratio = measure(read_index(arguments.index), arguments.skip)
+        slope, _, linearity = best_line(inputs, frequencies)
+    except (WaveError, PeriodError, FitError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    rest = numpy.abs(inputs).argmin()
+    if inputs[rest] != 0:
+        print("sweep: no point at zero input for the rest carrier", file=sys.stderr)
+        return 1
+
+    print(f"conversion_hz_per_uv = {slope * 1e-6:.6g}")
+    print(f"linearity_pct = {linearity:.6g}")
+    print(f"rest_khz = {frequencies[rest] / 1e3:.7g}")
+    print(f"period_ratio_min = {ratio:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
