@@ -29,16 +29,28 @@ XMN3 Q3 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=4.64 as=4.64 pd=36.
 XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4
 
 * RESTORER
-* The first two stages are limited to 0.125 uA from IB, so the slow ring edge draws no more than
-* that, and the unlimited stages only see edges of a few tens of nanoseconds.
-XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA limit
-XMRP1 R1 N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load on N3
-XMRN1 R1 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load on N3
-XMRL2 RP2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA limit
-XMRP2 R2 R1 RP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+* A Schmitt trigger with both ends limited to 0.125 uA. Each side can only pull against the
+* other once the other's stack has dropped below the limit, so the input must come within
+* about a threshold of the far rail before the output flips (1.3 V rising, 0.3 V falling at tt).
+* That hysteresis gives one transition on a slow or uneven ring edge, and the limits keep the
+* crowbar current of the slow edge at 0.125 uA.
+XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA pull-up limit
+XMRL0 RB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA into the NMOS limit diode
+XMRD RB RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger
+XMRL2 RN1 RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA pull-down limit
+XMSP1 SP N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
+XMSP2 R1 N3 SP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
+XMSN2 R1 N3 SN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
+XMSN1 SN N3 RN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
+XMFP SP R1 RN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; feedback, drains into the limit so no path bypasses it
+XMFN SN R1 RP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; feedback, drains into the limit so no path bypasses it
+
+* OUTPUT STAGES
+* R1 moves in about 30 ns, so these stages draw only a short crowbar pulse.
+XMRP2 R2 R1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRN2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XMRP3 R3 R2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, short crowbar on a 30 ns edge
-XMRN3 R3 R2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, short crowbar on a 30 ns edge
+XMRP3 R3 R2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XMRN3 R3 R2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRP4 OUT R3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the transmitter and the carrier buffer
 XMRN4 OUT R3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; drives the transmitter and the carrier buffer
 .ends
