@@ -58,8 +58,10 @@ test-rtl: lint-rtl $(COSIM_LIB) $(VENV)/.done
 # SIGN-OFF AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_1v9_20c,ff_1v7_50c,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := noise stability gain carrier startup
 
-.PHONY: build venv test chain selftest-corners supply-transient gain-crossing
+.PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners
 
 build: $(COSIM_LIB) $(VENV)/.done
 
@@ -90,3 +92,15 @@ supply-transient: build
 gain-crossing: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml gain --corner ff_hot --at vdd=1.7 2>&1 || echo "gain exited with $$?"; } | tee runs/gain_ff_1v7_50c.txt
+
+# Each block's shortest bench once at every crossing.
+crossings: build
+	mkdir -p runs
+	{ signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 2>&1 \
+		|| echo "crossings exited with $$?"; } | tee runs/crossings.txt
+
+# The slow-ramp start-up row runs at tt in CI, because one run takes most of the CI budget.
+startup-corners: build
+	mkdir -p runs
+	{ signoff sim signoff/hakea.toml startup_slow --corner ss_cold,ff_hot 2>&1 \
+		|| echo "startup_slow exited with $$?"; } | tee runs/startup_slow_corners.txt
