@@ -16,6 +16,9 @@ Ctail tail VSS 10f
 
 * OUTPUT LOAD
 Xload VSS OUTP OUTN hakea_lna_load
+
+* INPUT HOLD
+Xhold VDD VSS IB INP INN hakea_lna_hold
 .ends hakea_lna
 
 
@@ -116,31 +119,134 @@ XMc1 VCN VCN cn VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 
 XMc2 cn cn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS INPUT BIAS LINE AND PMOS CASCODE GATE
-XMbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input Vsg plus the tail's drop
-XMcp VBP VBP VCP VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 0.4 V below VBP
-XMnb VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.12 uA
+XMbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input Vsg plus the tail's drop
+XMcp VBP VBP VCP VSS sky130_fd_pr__nfet_01v8 W=100 L=1 nf=5 ad=29 as=29 pd=208 ps=208 ; wide for a low Vgs, so XMnb keeps 0.1 V at ss_cold
+XMnb VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.1 to 0.16 uA
 
 * MID-SUPPLY REFERENCE
-* Two equal diodes, each in its own well, split the supply in half.
+* Two equal diodes, each in its own well, split the supply in half. Only gates hang on VREF.
 XMv1 VREF VREF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMv2 VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PSEUDO-RESISTOR REPLICA CURRENTS
-XMpr rref IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=20 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; about 10 nA
-XMnr rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* REPLICA CURRENTS
+XMpr0 prs0 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five in series, 4 to 6 nA
+XMpr1 prs1 IB prs0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr2 prs2 IB prs1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr3 prs3 IB prs2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr4 rref IB prs3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr0 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 units
+XMnr1 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr2 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr3 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr4 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr5 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr6 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr7 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr8 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr9 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr10 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr11 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr12 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr13 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr14 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr15 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr16 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr17 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr18 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr19 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr20 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr21 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr22 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr23 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnr24 rref rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk10 k1s0 rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five units in series, 1/125 of XMpr
+XMk11 k1s1 rref k1s0 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk12 k1s2 rref k1s1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk13 k1s3 rref k1s2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk14 VGPR rref k1s3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk20 k2s0 rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk21 k2s1 rref k2s0 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk22 k2s2 rref k2s1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk23 k2s3 rref k2s2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk24 VGPF rref k2s3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk30 k3s0 rref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ten in series, half of XMk2
+XMk31 k3s1 rref k3s0 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk32 k3s2 rref k3s1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk33 k3s3 rref k3s2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk34 k3s4 rref k3s3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk35 k3s5 rref k3s4 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk36 k3s6 rref k3s5 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk37 k3s7 rref k3s6 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk38 k3s8 rref k3s7 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk39 VGPB rref k3s8 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf0 pfs0 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight in series, 2.5 to 4 nA
+XMpf1 pfs1 IB pfs0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf2 pfs2 IB pfs1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf3 pfs3 IB pfs2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf4 pfs4 IB pfs3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf5 pfs5 IB pfs4 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf6 pfs6 IB pfs5 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf7 ru IB pfs6 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg0 pgs0 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMpf
+XMpg1 pgs1 IB pgs0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg2 pgs2 IB pgs1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg3 pgs3 IB pgs2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg4 pgs4 IB pgs3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg5 pgs5 IB pgs4 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg6 pgs6 IB pgs5 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpg7 rv IB pgs6 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICAS
-* Each replica carries a fixed 1 nA, so the pseudo-resistors follow that current and
-* not junction leakage. VGPF = VREF + Vsg(Mrb) - Vsg(Mra) - Vsg(Mrc), each device in
-* its own well, which puts the feedback pseudo-resistors far below the replica density
-* without a pA current.
-XMa VGPR VGPR VREF VREF sky130_fd_pr__pfet_01v8 W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
-XMk1 VGPR rref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 1 nA
-XMpf ru IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 11 nA
-XMrb VSS VREF ru ru sky130_fd_pr__pfet_01v8 W=6.7 L=0.5 ad=1.943 as=1.943 pd=13.98 ps=13.98
-XMra rw rw ru ru sky130_fd_pr__pfet_01v8 W=500 L=0.5 ad=145 as=145 pd=1000.58 ps=1000.58
-XMrc VGPF VGPF rw rw sky130_fd_pr__pfet_01v8 W=500 L=0.5 ad=145 as=145 pd=1000.58 ps=1000.58
-XMk2 VGPF rref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMd VGPB VGPB VBP VBP sky130_fd_pr__pfet_01v8 W=500 L=0.5 ad=145 as=145 pd=1000.58 ps=1000.58
-XMk3 VGPB rref VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VGPF = VREF + Vsg(XMrb) - Vsg(XMra) - Vsg(XMrc), each device in its own well and in weak
+* inversion. XMra is a unit of the pseudo-resistors, and XMrb and XMrc share a bin, so the
+* thresholds cancel in pairs over process and temperature. The pseudo-resistors then run at
+* I(XMk2) * J(XMrc) / J(XMrb), about 1e-14 A, set by the ratio of bias currents alone.
+* The same loop from VBP, at an eighth of that density, biases the PMOS gates and leaves
+* XMk3 its headroom at ss_cold. VGPR for the CM sense hangs on ru as well, so nothing but
+* gates loads VREF or VBP.
+XMrb VSS VREF ru ru sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMra rw rw ru ru sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrc VGPF VGPF rw rw sky130_fd_pr__pfet_01v8 W=920 L=0.5 ad=266.8 as=266.8 pd=1840.58 ps=1840.58
+XMg1 rg rg ru ru sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg2 VGPR VGPR rg rg sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrbp VSS VBP rv rv sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrap1 rx rx rv rv sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrap2 rx rx rv rv sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrcp VGPB VGPB rx rx sky130_fd_pr__pfet_01v8 W=920 L=0.5 ad=266.8 as=266.8 pd=1840.58 ps=1840.58
 .ends hakea_lna_bias
+
+
+.subckt hakea_lna_hold VDD VSS IB INP INN
+* REPLICA
+XMhs0 hs IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhs1 vgh IB hs VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, 10 to 15 nA
+XMhd0 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 17 units of the hold
+XMhd1 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd2 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd3 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd4 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd5 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd6 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd7 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd8 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd9 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd10 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd11 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd12 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd13 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd14 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd15 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhd16 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* HOLD, FOUR UNITS IN SERIES EACH SIDE
+* Each unit's conductance at zero Vds is I(XMhs) / 17 / Ut, so the hold follows the same bias currents
+* as the pseudo-resistors and, with the 1 nF electrode, sits a few times above their corner.
+XMhp1 INP vgh hp1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhp2 hp1 vgh hp2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhp3 hp2 vgh hp3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhp4 hp3 vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhn1 INN vgh hn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhn2 hn1 vgh hn2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhn3 hn2 vgh hn3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhn4 hn3 vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends hakea_lna_hold
