@@ -199,8 +199,9 @@ XMpg7 rv IB pgs6 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps
 * REPLICAS
 * VGPF = VREF + Vsg(XMrb) - Vsg(XMra) - Vsg(XMrc), each device in its own well and in weak
 * inversion. XMra is a unit of the pseudo-resistors, and XMrb and XMrc share a bin, so the
-* thresholds cancel in pairs over process and temperature. The pseudo-resistors then run at
-* I(XMk2) * J(XMrc) / J(XMrb), about 1e-14 A, set by the ratio of bias currents alone.
+* thresholds largely cancel in pairs. The pseudo-resistors then run near I(XMk2) * J(XMrc) /
+* J(XMrb), about 1e-14 A, and the feedback corner stays within 0.15 to 0.96 Hz. XMrb and XMrc
+* stay at L=0.5, since at L=2 XMrb's Vsg leaves the XMpf stack in triode at ss_cold.
 * The same loop from VBP, at an eighth of that density, biases the PMOS gates and leaves
 * XMk3 its headroom at ss_cold. VGPR for the CM sense hangs on ru as well, so nothing but
 * gates loads VREF or VBP.
@@ -239,8 +240,9 @@ XMhd15 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1
 XMhd16 vgh vgh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD, FOUR UNITS IN SERIES EACH SIDE
-* Each unit's conductance at zero Vds is I(XMhs) / 17 / Ut, so the hold follows the same bias currents
-* as the pseudo-resistors and, with the 1 nF electrode, sits a few times above their corner.
+* Each unit's conductance at zero Vds is I(XMhs) / 17 / Ut, so with the 1 nF electrode the hold
+* stays near 1.2 Hz at every corner, above the feedback corner (0.15 to 0.96 Hz) and low enough
+* that the two together stay under 2 Hz.
 XMhp1 INP vgh hp1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhp2 hp1 vgh hp2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMhp3 hp2 vgh hp3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -32,7 +32,7 @@ XMsnn TAP1 en_sn INN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8
 * ELECTRODE HOLD
 * Back-to-back PMOS with gate, source and body on the midpoint stay in deep subthreshold for
 * millivolt signals, and keep a deselected electrode at VSS through 4 GOhm (ff_hot) to over
-* 100 GOhm (ss_cold). In ELECTRODE the LNA's input hold, near 1 Hz with the 1 nF electrode,
+* 100 GOhm (ss_cold). In ELECTRODE the LNA's input hold, near 1.2 Hz with the 1 nF electrode,
 * sets the DC level instead, so this one stays out of the artefact recovery.
 XMhp1 ELP hp hp hp sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long L for low leakage
 XMhp2 VSS hp hp hp sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
