@@ -20,7 +20,7 @@ Xbias vdd 0 ibias rstn test settle settleb rstn_int ib_lna ib_gm ib_vco hakea_bi
 Xstep vtest 0 tap1 0 hakea_step
 Xmux vdd 0 elp eln tap1 0 sel1 sel0 inp inn hakea_mux
 Xlna vdd 0 inp inn outp outn ib_lna settle settleb hakea_lna
-Xcore vdd 0 outp outn ib_gm ib_vco carrier hakea_core
+Xcore vdd 0 outp outn ib_gm ib_vco settleb carrier hakea_core
 Xtx vdd 0 carrier tx hakea_tx
 Rtissue tx tissue 2k
 Ctissue tissue 0 1n
@@ -36,7 +36,7 @@ Vcp cp 0 0.9
 Vcn cn 0 0.9
 Rcp cp cinp 50k
 Rcn cn cinn 50k
-Xcore2 vdd 0 cinp cinn ib_gm2 ib_vco2 carrier2 hakea_core
+Xcore2 vdd 0 cinp cinn ib_gm2 ib_vco2 settleb2 carrier2 hakea_core
 Xtx2 vdd 0 carrier2 tx2 hakea_tx
 Rtissue2 tx2 tissue2 2k
 Ctissue2 tissue2 0 1n

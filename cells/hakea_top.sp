@@ -9,7 +9,7 @@ Xbias VDD VSS IBIAS RSTN TEST settle settleb rstn_int ib_lna ib_gm ib_vco hakea_
 Xstep VTEST VSS tap1 VSS hakea_step
 Xmux VDD VSS ELP ELN tap1 VSS sel1 sel0 inp inn hakea_mux
 Xlna VDD VSS inp inn outp outn ib_lna settle settleb hakea_lna
-Xcore VDD VSS outp outn ib_gm ib_vco carrier hakea_core
+Xcore VDD VSS outp outn ib_gm ib_vco settleb carrier hakea_core
 Xtx VDD VSS carrier TX hakea_tx
 Xcbuf carrier VSS VSS VDD VDD carrier_seq sky130_fd_sc_hd__buf_1
 

@@ -1,0 +1,154 @@
+"""Whole-chain input noise from the chain_noise bench's noise totals and carrier slopes."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# Device groups of the control-node analysis, referred to the electrodes by .noise itself.
+PARTS = (
+    ("lna", r"^(xlna|xmux|xstep|relp|reln)\b"),
+    ("core", r"^xgm\."),
+    ("ibias", r"^(xbias|rshot|rbias)\b"),
+    ("ring", r"^xvco\."),
+)
+
+# Ring devices whose noise reaches the carrier without passing the control node.
+NBR_DEVICES = r"^xvco\.x(mcr|rcr|mnr|rnr)"
+STARVE_P = r"^xvco\.x(mp|rp){stage}"
+STARVE_N = r"^xvco\.x(mn|rn){stage}"
+
+STAGES = (1, 2, 3)
+SLOPES = ("input_hz_per_v", "nbr_hz_per_v", "p_hz_per_a", "n_hz_per_a")
+
+
+def unwrap(name):
+    """ngspice writes some vectors as v(name)."""
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path):
+    """Vectors of an ASCII rawfile with one point, as a dict of name to value."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [unwrap(lines[start + index].split()[1]) for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = " ".join(lines[values_at:]).split()
+        values = [float(number) for number in numbers[1:count + 1]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path}: not an ASCII rawfile with one point ({error})") from None
+    if len(values) != count:
+        raise NoiseError(f"{path}: {len(values)} values for {count} vectors")
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError(f"{path}: holds a value that is not a number")
+    return dict(zip(names, values))
+
+
+def device_totals(vectors, kind):
+    """Integrated noise of each device, rms, from the totals of one .noise analysis (kind inoise or onoise)."""
+    prefix = f"{kind}_total"
+    if prefix not in vectors:
+        raise NoiseError(f"no {prefix} vector")
+    devices = {}
+    for name, value in vectors.items():
+        if not name.startswith(prefix) or name == prefix:
+            continue
+        device = name[len(prefix) + 1:]
+        if device.endswith(("_thermal", "_1overf")):
+            continue
+        parts = device.split(".")
+        model = [index for index, part in enumerate(parts) if "sky130_fd_pr__" in part]
+        if model and model[0] != len(parts) - 1:
+            continue
+        if parts[0] in ("m", "r", "c", "d") and len(parts) > 1:
+            device = ".".join(parts[1:])
+        elif device.startswith("r."):
+            device = device[2:]
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    total = vectors[prefix]
+    summed = math.sqrt(sum(devices.values()))
+    if total <= 0 or abs(summed / total - 1) > 0.02:
+        raise NoiseError(f"device totals add up to {summed:.4g}, the analysis gives {total:.4g}")
+    return devices
+
+
+def group(devices, pattern):
+    return sum(power for device, power in devices.items() if re.search(pattern, device))
+
+
+def read_slopes(path):
+    slopes = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) == 2:
+                    slopes[fields[0]] = float(fields[1])
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from None
+    missing = [name for name in SLOPES if name not in slopes or not math.isfinite(slopes[name])]
+    if missing:
+        raise NoiseError(f"{path}: no {', '.join(missing)}")
+    if slopes["input_hz_per_v"] <= 0:
+        raise NoiseError(f"{path}: the carrier does not rise with the input")
+    return slopes
+
+
+def compose(control, nbr, stages_p, stages_n, slopes):
+    """Input-referred parts in uVrms: control-node devices, then the ring's own references."""
+    parts = {name: group(control, pattern) for name, pattern in PARTS}
+    # Devices of no part (the ring copy, which .noise leaves silent) are rounding at most.
+    parts["other"] = max(sum(control.values()) - sum(parts.values()), 0.0)
+    carrier = slopes["nbr_hz_per_v"] ** 2 * group(nbr, NBR_DEVICES)
+    for stage in STAGES:
+        carrier += slopes["p_hz_per_a"] ** 2 * group(stages_p[stage], STARVE_P.format(stage=stage))
+        carrier += slopes["n_hz_per_a"] ** 2 * group(stages_n[stage], STARVE_N.format(stage=stage))
+    parts["ring_references"] = carrier / slopes["input_hz_per_v"] ** 2
+    parts["ring"] += parts["ring_references"]
+    poly = group(control, r"^xgm\..*\.x0\.r(body|head)$")
+    if poly <= 0:
+        raise NoiseError("the transconductor's poly resistors make no noise")
+    figures = {f"{name}_uvrms": 1e6 * math.sqrt(power) for name, power in parts.items()}
+    figures["input_uvrms"] = 1e6 * math.sqrt(sum(parts[name] for name in ("lna", "core", "ibias", "ring", "other")))
+    figures["core_poly_uvrms"] = 1e6 * math.sqrt(poly)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="where the bench wrote its rawfiles and slopes.txt")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder
+
+    try:
+        control = device_totals(read_raw(os.path.join(folder, "ictl_noise.raw")), "inoise")
+        nbr = device_totals(read_raw(os.path.join(folder, "nbr_noise.raw")), "onoise")
+        stages_p = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_p_noise.raw")), "onoise") for stage in STAGES}
+        stages_n = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_n_noise.raw")), "onoise") for stage in STAGES}
+        slopes = read_slopes(os.path.join(folder, "slopes.txt"))
+        figures = compose(control, nbr, stages_p, stages_n, slopes)
+    except NoiseError as error:
+        print(f"chainnoise: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("input_uvrms", "lna_uvrms", "core_uvrms", "ibias_uvrms", "ring_uvrms", "ring_references_uvrms", "other_uvrms", "core_poly_uvrms"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
