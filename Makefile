@@ -59,7 +59,7 @@ test-rtl: lint-rtl $(COSIM_LIB) $(VENV)/.done
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: build venv test chain selftest-corners supply-transient gain-crossing
+.PHONY: build venv test chain selftest-corners supply-transient gain-crossing ring-jitter
 
 build: $(COSIM_LIB) $(VENV)/.done
 
@@ -90,3 +90,7 @@ supply-transient: build
 gain-crossing: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml gain --corner ff_hot --at vdd=1.7 2>&1 || echo "gain exited with $$?"; } | tee runs/gain_ff_1v7_50c.txt
+
+ring-jitter: build
+	mkdir -p runs
+	{ signoff sim signoff/hakea.toml ring_jitter --corner tt 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt

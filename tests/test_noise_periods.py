@@ -1,0 +1,195 @@
+import math
+import os
+import tempfile
+import unittest
+
+import numpy
+
+from meas import chainnoise, periods
+
+
+def square(lengths, step=5e-9):
+    """A 0 to 1.8 V square wave whose periods have the given lengths."""
+    edges = numpy.concatenate([[0.0], numpy.cumsum(lengths)])
+    time = numpy.arange(0, edges[-1], step)
+    cycle = numpy.searchsorted(edges, time, side="right") - 1
+    phase = (time - edges[cycle]) / numpy.diff(edges)[cycle]
+    return time, 1.8 * (phase < 0.5)
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{vectors[names[0]]:.9e}")
+    lines += [f"\t{vectors[name]:.9e}" for name in names[1:]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def totals(kind, devices):
+    """A noise plot with each device's total, its components and the analysis total."""
+    vectors = {f"{kind}_total": math.sqrt(sum(value ** 2 for value in devices.values()))}
+    for device, value in devices.items():
+        if device.startswith("r."):
+            vectors[f"{kind}_total_{device}"] = value
+            vectors[f"{kind}_total_{device}_thermal"] = value
+        elif device.startswith("m."):
+            vectors[f"{kind}_total.{device}"] = value
+            vectors[f"{kind}_total.{device}.id"] = value
+        else:
+            vectors[f"{kind}_total_{device}"] = value
+    return vectors
+
+
+NFET = "msky130_fd_pr__nfet_01v8"
+PFET = "msky130_fd_pr__pfet_01v8_lvt"
+
+
+class ChainNoiseTest(unittest.TestCase):
+    def bench(self, folder, slopes=None, control=None):
+        control = control or {"relp": 2e-6, f"m.xlna.xota.xmna.{NFET}": 2e-6, f"m.xgm.xmrest.{NFET}": 0.6e-6,
+                              "r.xgm.xrresta.x0.rbody": 0.8e-6, f"m.xbias.xmgm.{NFET}": 0.1e-6,
+                              "rshot": 0.2e-6, f"m.xvco.xmc.{PFET}": 0.3e-6}
+        write_raw(os.path.join(folder, "ictl_noise.raw"), totals("inoise", control))
+        write_raw(os.path.join(folder, "nbr_noise.raw"), totals("onoise", {f"m.xvco.xmnr.{NFET}": 1e-6, f"m.xgm.xmrest.{NFET}": 5e-6}))
+        for stage in (1, 2, 3):
+            write_raw(os.path.join(folder, f"stage{stage}_p_noise.raw"), totals("onoise", {f"m.xvco.xmp{stage}.{PFET}": 1e-11, f"m.xvco.xmn{stage}.{NFET}": 9e-11}))
+            write_raw(os.path.join(folder, f"stage{stage}_n_noise.raw"), totals("onoise", {f"m.xvco.xmn{stage}.{NFET}": 2e-11, f"m.xvco.xmp{stage}.{PFET}": 9e-11}))
+        slopes = slopes or {"input_hz_per_v": 2e7, "nbr_hz_per_v": 4e6, "p_hz_per_a": 3e10, "n_hz_per_a": 2e10}
+        with open(os.path.join(folder, "slopes.txt"), "w") as handle:
+            for name, value in slopes.items():
+                handle.write(f"{name} {value}\n")
+
+    def figures(self, folder):
+        read = chainnoise.read_raw
+        control = chainnoise.device_totals(read(os.path.join(folder, "ictl_noise.raw")), "inoise")
+        nbr = chainnoise.device_totals(read(os.path.join(folder, "nbr_noise.raw")), "onoise")
+        stages_p = {stage: chainnoise.device_totals(read(os.path.join(folder, f"stage{stage}_p_noise.raw")), "onoise") for stage in (1, 2, 3)}
+        stages_n = {stage: chainnoise.device_totals(read(os.path.join(folder, f"stage{stage}_n_noise.raw")), "onoise") for stage in (1, 2, 3)}
+        slopes = chainnoise.read_slopes(os.path.join(folder, "slopes.txt"))
+        return chainnoise.compose(control, nbr, stages_p, stages_n, slopes)
+
+    def test_known_parts(self):
+        # Ring references: 4e6 Hz/V * 1 uV = 4 Hz, each stage 3e10 * 1e-11 = 0.3 Hz and
+        # 2e10 * 2e-11 = 0.4 Hz, so 16 + 3 * 0.25 Hz^2 over 2e7 Hz/V is 0.2092 uV. The
+        # transconductor's 9e-11 A in the other hold runs must not count.
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder)
+            figures = self.figures(folder)
+        references = math.sqrt(16 + 3 * (0.09 + 0.16)) / 2e7 * 1e6
+        self.assertAlmostEqual(figures["ring_references_uvrms"], references, delta=1e-4)
+        self.assertAlmostEqual(figures["lna_uvrms"], math.sqrt(8), delta=1e-6)
+        self.assertAlmostEqual(figures["core_uvrms"], 1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_uvrms"], math.sqrt(0.05), delta=1e-6)
+        ring = math.sqrt(0.09 + references ** 2)
+        self.assertAlmostEqual(figures["ring_uvrms"], ring, delta=1e-4)
+        total = math.sqrt(8 + 1 + 0.05 + ring ** 2)
+        self.assertAlmostEqual(figures["input_uvrms"], total, delta=1e-4)
+
+    def test_ring_part_scales_with_the_conversion(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder, slopes={"input_hz_per_v": 1e7, "nbr_hz_per_v": 4e6, "p_hz_per_a": 3e10, "n_hz_per_a": 2e10})
+            halved = self.figures(folder)["ring_references_uvrms"]
+            self.bench(folder)
+            nominal = self.figures(folder)["ring_references_uvrms"]
+        self.assertAlmostEqual(halved / nominal, 2, delta=1e-6)
+
+    def test_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder)
+            self.assertEqual(chainnoise.main([folder]), 0)
+
+    def test_silent_resistors_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder, control={"relp": 2e-6, f"m.xgm.xmrest.{NFET}": 0.6e-6})
+            self.assertEqual(chainnoise.main([folder]), 1)
+
+    def test_falling_carrier_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder, slopes={"input_hz_per_v": -2e7, "nbr_hz_per_v": 4e6, "p_hz_per_a": 3e10, "n_hz_per_a": 2e10})
+            self.assertEqual(chainnoise.main([folder]), 1)
+
+    def test_missing_slope_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder)
+            with open(os.path.join(folder, "slopes.txt"), "w") as handle:
+                handle.write("input_hz_per_v 2e7\n")
+            self.assertEqual(chainnoise.main([folder]), 1)
+
+    def test_totals_that_disagree_fail(self):
+        vectors = totals("inoise", {"relp": 2e-6, "reln": 2e-6})
+        vectors["inoise_total"] *= 2
+        with self.assertRaises(chainnoise.NoiseError):
+            chainnoise.device_totals(vectors, "inoise")
+
+    def test_garbled_raw_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.bench(folder)
+            with open(os.path.join(folder, "nbr_noise.raw"), "w") as handle:
+                handle.write("No. Variables: 3\nVariables:\n\t0\tv(inoise_total)\tvoltage\n")
+            self.assertEqual(chainnoise.main([folder]), 1)
+
+
+class PeriodsTest(unittest.TestCase):
+    def test_known_frequency(self):
+        time, voltage = square(numpy.full(60, 1 / 240e3))
+        _, lengths = periods.periods(time, voltage)
+        frequency, ratio = periods.summary(lengths)
+        self.assertAlmostEqual(frequency / 240e3, 1, delta=1e-4)
+        self.assertAlmostEqual(ratio, 1, delta=1e-3)
+
+    def test_runt_period(self):
+        # One period of 70 ns between two halves of a normal one.
+        lengths = numpy.full(40, 4e-6)
+        lengths = numpy.concatenate([lengths[:20], [3.93e-6, 0.07e-6], lengths[20:]])
+        _, found = periods.periods(*square(lengths, step=2e-9))
+        _, ratio = periods.summary(found)
+        self.assertAlmostEqual(ratio, 0.07 / 4, delta=2e-3)
+
+    def test_band_noise_of_a_tone(self):
+        # A 1 kHz frequency tone of 100 Hz amplitude is 70.7 Hz rms inside 300 Hz to 6 kHz,
+        # and nothing outside it.
+        count = 2400
+        lengths = numpy.empty(count)
+        start = 0.0
+        for index in range(count):
+            lengths[index] = 1 / (240e3 + 100 * numpy.sin(2 * numpy.pi * 1e3 * start))
+            start += lengths[index]
+        self.assertAlmostEqual(periods.band_noise_hz(lengths, 300, 6e3), 100 / math.sqrt(2), delta=2)
+        self.assertLess(periods.band_noise_hz(lengths, 2e3, 6e3), 5)
+
+    def test_short_record_for_the_band_fails(self):
+        with self.assertRaises(periods.PeriodError):
+            periods.band_noise_hz(numpy.full(100, 1 / 240e3), 300, 6e3)
+
+    def test_command_line_with_conversion(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "carrier.txt")
+            numpy.savetxt(path, numpy.column_stack(square(numpy.full(900, 1 / 240e3), step=4e-8)))
+            conversion = os.path.join(folder, "conversion.txt")
+            with open(conversion, "w") as handle:
+                handle.write("20\n")
+            self.assertEqual(periods.main([path, "--band", "300", "6000", "--conversion", conversion]), 0)
+
+    def test_falling_or_garbled_conversion_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            conversion = os.path.join(folder, "conversion.txt")
+            for text in ("-20\n", "gain\n", ""):
+                with open(conversion, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(periods.PeriodError):
+                    periods.read_conversion(conversion)
+
+    def test_flat_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "carrier.txt")
+            time = numpy.arange(0, 1e-4, 1e-8)
+            numpy.savetxt(path, numpy.column_stack([time, numpy.zeros_like(time)]))
+            self.assertEqual(periods.main([path]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
