@@ -92,21 +92,22 @@ print ac1.lna_gain_1k g_ctl g_nbr
 setplot const
 let band = 6k - 300
 let scale = 1 / sqrt(2 * 20n * band)
+let sizes = vector(4)
 noise v(ictl) vsig dec 20 300 6k 1
-let s_ctl = sqrt(onoise_total.m.xvco.xmc.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrca.x0.rbody^2 + onoise_total_r.xvco.xrcb.x0.rbody^2) * op2.g_ctl * const.scale
+let sizes[0] = sqrt(onoise_total.m.xvco.xmc.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrca.x0.rbody^2 + onoise_total_r.xvco.xrcb.x0.rbody^2) * op2.g_ctl * const.scale
 noise v(xvco.nbr) vsig dec 20 300 6k 1
-let s_nbr = sqrt(onoise_total.m.xvco.xmcr.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrcr.x0.rbody^2 + onoise_total.m.xvco.xmnr.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xvco.xrnr.x0.rbody^2) * op2.g_nbr * const.scale
+let sizes[1] = sqrt(onoise_total.m.xvco.xmcr.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrcr.x0.rbody^2 + onoise_total.m.xvco.xmnr.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xvco.xrnr.x0.rbody^2) * op2.g_nbr * const.scale
 noise v(stage1) vsig dec 20 300 6k 1
-let s_p = sqrt(onoise_total.m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrp1a.x0.rbody^2 + onoise_total_r.xvco.xrp1b.x0.rbody^2) * const.scale
+let sizes[2] = sqrt(onoise_total.m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total_r.xvco.xrp1a.x0.rbody^2 + onoise_total_r.xvco.xrp1b.x0.rbody^2) * const.scale
 let level_high = 0.7 * @vdd[dc]
 alter vlevel dc = $&level_high
 noise v(stage1) vsig dec 20 300 6k 1
-let s_n = sqrt(onoise_total.m.xvco.xmn1.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xvco.xrn1a.x0.rbody^2 + onoise_total_r.xvco.xrn1b.x0.rbody^2 + onoise_total_r.xvco.xrn1c.x0.rbody^2 + onoise_total_r.xvco.xrn1d.x0.rbody^2) * const.scale
+let sizes[3] = sqrt(onoise_total.m.xvco.xmn1.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xvco.xrn1a.x0.rbody^2 + onoise_total_r.xvco.xrn1b.x0.rbody^2 + onoise_total_r.xvco.xrn1c.x0.rbody^2 + onoise_total_r.xvco.xrn1d.x0.rbody^2) * const.scale
 setplot const
-let s_ctl = noise2.s_ctl
-let s_nbr = noise4.s_nbr
-let s_p = noise6.s_p
-let s_n = noise8.s_n
+let s_ctl = sizes[0]
+let s_nbr = sizes[1]
+let s_p = sizes[2]
+let s_n = sizes[3]
 print s_ctl s_nbr s_p s_n
 
 * CORE SLOPE WITH THE RING RELEASED

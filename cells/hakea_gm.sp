@@ -1,7 +1,7 @@
 .subckt hakea_gm VDD VSS INP INN IB SETTLEB ICTL
 * Every mirror device is built from 2 um by 4 um fingers, and every resistor unit is
 * res_high_po_0p35 l=430 (about 460 kOhm at 37 C). The NMOS line drops 0.17 V across its
-* resistors, which the tails' headroom at 1.7 V allows, and the PMOS mirrors drop 0.35 V.
+* resistors, which the tails' headroom at 1.7 V allows, and the PMOS mirrors drop 0.3 to 0.37 V.
 
 * BIAS
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers for 0.25 uA, lvt for headroom at 1.7 V
@@ -14,7 +14,7 @@ XRDc rd1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 * BIAS FILTER
 * The PMOS pair sits in a well tied to NB, so the junctions on NBF see no bias and leak nothing
 * that would offset the held gate voltage.
-XMF NBF NB NB NB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; gate at its source, teraohms at any corner
+XMF NBF NB NB NB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; gate at its source, at least 4 GOhm (ff_hot), so the corner stays below 12 Hz
 XMSW NBF SETTLEB NB NB sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts the filter during reset
 XCF NBF VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
