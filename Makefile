@@ -61,7 +61,7 @@ CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_1v9_20c,ff_1v7_50c,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := noise stability gain carrier startup
 
-.PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners
+.PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners ring-jitter
 
 build: $(COSIM_LIB) $(VENV)/.done
 
@@ -104,3 +104,7 @@ startup-corners: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml startup_slow --corner ss_cold,ff_hot 2>&1 \
 		|| echo "startup_slow exited with $$?"; } | tee runs/startup_slow_corners.txt
+
+ring-jitter: build
+	mkdir -p runs
+	{ signoff sim signoff/hakea.toml ring_jitter --corner tt 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt
