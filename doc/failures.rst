@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and the fix that went in.
+Each failure met while building, with its cause and the fix that went in. The first cut comes
+first, then the noise repair, the corners and the drawn core.
 
 LNA
 ---
@@ -84,3 +85,24 @@ Benches
   median of the second half of the reference run.
 - **Fixed voltages on the bias outputs forward-biased the drains at t = 0** in a ramp bench with
   ``uic``. Fixed by ramping them with VDD.
+
+Noise repair and corners
+========================
+
+Carrier edges and the gain bench
+--------------------------------
+
+- **A runt pulse counted as a carrier period.** At ff_hot with the LNA gain at 97.1 the +1 mV point
+  of the core sweep read 295.6 kHz against 274.7 kHz at +0.75 mV, one edge too many in 20
+  periods. The record showed the second stage of the first-cut restorer, whose pull-up was limited
+  to 0.125 uA, rising slowly through the third stage's threshold. The third stage then switched
+  fast, its gate-drain capacitance pulled the weakly driven node back by 0.2 V, and the third
+  stage switched back, giving a 24 to 40 ns runt at the carrier. The ring nodes were clean. Fixed
+  with a Schmitt trigger as the first stage, limited at both ends, so the slow edge meets
+  hysteresis of about 1 V and the following stages see a 30 ns edge. The same case gives 56
+  clean edges with it.
+- **Linearity was mostly the bench's own resolution.** The first cut's 0.55 % at tt came from
+  edge times interpolated on the fast carrier at the default reltol, which scatter by tens of
+  nanoseconds. Halving the time step moved the figure from 0.37 to 0.23 to 0.11 %, while the
+  ring node gave 0.05 % at every step. Fixed with reltol 1e-4 in the sweep and the frequency
+  fitted over every edge. Halving the time step now moves the figure by 0.0001 % of span.
