@@ -108,3 +108,20 @@ startup-corners: build
 ring-jitter: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml ring_jitter --corner tt 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt
+
+# LAYOUT
+# Each cell's script writes its GDS; Magic's own views stay in the cell's build folder.
+LAYOUT_CELLS := hakea_vco
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$* $@
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/$< > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@! grep -A3 '^Error' $(BUILD)/layout/$*/magic.log || { rm -f $@; echo "FAIL: $< stopped"; exit 1; }
+	@test -f $@ || { tail -n 30 $(BUILD)/layout/$*/magic.log; echo "FAIL: no $@"; exit 1; }
