@@ -3,10 +3,8 @@ VDD vdd 0 {vdd}
 Ictl ictl 0 0.8u
 Iib ib 0 0.25u
 Xvco vdd 0 ictl ib out hakea_vco
-Xtx vdd 0 out tx hakea_tx
-Rtissue tx tissue 2k
-Ctissue tissue 0 1n
-Rleak tissue 0 10meg
+* The transmitter's input taper and the carrier buffer, as one load
+Cload out 0 10f
 
 * Start the ring from one side instead of its balanced operating point.
 .ic v(xvco.n1)=0

@@ -52,7 +52,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
-proc via1 {x y} { via via1 $x $y 0.13 }
+proc via1 {x y} { via via1 $x $y 0.16 }
 proc via2 {x y} { via via2 $x $y 0.2 }
 proc via3 {x y} { via via3 $x $y 0.2 }
 proc m2v {x y1 y2} { rect metal2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 }
@@ -122,9 +122,7 @@ proc mirror_row {prefix type lvt x0 pattern} {
     set first [lindex $centres [lindex $reals 0]]
     set last [lindex $centres [lindex $reals end]]
     rect metal1 [expr {$first-$l/2.0+0.02}] [expr {$gy-0.115}] [expr {$last+$l/2.0-0.02}] [expr {$gy+0.115}]
-    if {$type eq "p"} {
-        rect nwell [expr {$x0+0.2}] -2.0 [expr {[lindex $centres end]+$l/2.0+0.6}] 2.0
-    }
+    rect metal1 [expr {[lindex $centres 0]-$l/2.0-0.69}] [expr {$ry-0.115}] [expr {[lindex $centres end]+$l/2.0+0.69}] [expr {$ry+0.115}]
     return $centres
 }
 
@@ -144,16 +142,19 @@ proc small {name type lvt w l x} {
     set sx [sd_x $l]
     set gy [expr {$y + [gate_y $type $w]}]
     set gx [expr {$x + $l / 2.0 + 1.15}]
-    rect metal1 [expr {$x-$sx-0.73}] [expr {$y-0.13}] [expr {$x-$sx}] [expr {$y+0.13}]
-    rect metal1 $x [expr {$gy-0.115}] [expr {$gx+0.13}] [expr {$gy+0.115}]
-    return [list [expr {$x-$sx-0.6}] $y [expr {$x+$sx}] $y $gx $gy [expr {$x-$sx}]]
+    rect metal1 [expr {$x-$sx-0.76}] [expr {$y-0.13}] [expr {$x-$sx}] [expr {$y+0.13}]
+    rect metal1 $x [expr {$gy-0.115}] [expr {$gx+0.16}] [expr {$gy+0.115}]
+    # The lower gate contact alone is under the minimum metal1 area.
+    set bottom [expr {2 * $y - $gy}]
+    rect metal1 [expr {$x-$l/2.0-0.2}] [expr {$bottom-0.115}] [expr {$x+$l/2.0+0.2}] [expr {$bottom+0.115}]
+    return [list [expr {$x-$sx-0.6}] $y [expr {$x+$sx}] $y $gx $gy]
 }
 proc pin_up {pins which ytrack} {
     set i [dict get {s 0 d 2 g 4} $which]
     riser [lindex $pins $i] [lindex $pins [expr {$i+1}]] $ytrack
 }
 proc source_rail {pins type} {
-    drop [lindex $pins 6] [lindex $pins 1] [rail_y $type $::mirror_w]
+    drop [lindex $pins 0] [lindex $pins 1] [rail_y $type $::mirror_w]
 }
 
 # STAGE
@@ -172,7 +173,7 @@ set stage_width [expr {[lindex $p_centres end] + $mirror_l / 2.0 + 0.8 + 2.0}]
 # Rails of the switch pair join the rows
 rect metal1 [expr {$n_end-0.2}] [expr {[rail_y n 2]-0.115}] $mj_x [expr {[rail_y n 2]+0.115}]
 rect metal1 $mi_x [expr {[rail_y p 2]-0.115}] [expr {$p_x0+0.3}] [expr {[rail_y p 2]+0.115}]
-rect nwell [expr {$mi_x-1.0}] -2.0 [expr {$p_x0+0.5}] 2.0
+rect nwell [expr {$mi_x-1.0}] -2.095 [expr {$p_x0+0.5}] 2.095
 
 # Starve rows
 set stage_reals_n [lsearch -all -not -exact $stage_n_row D]
@@ -341,7 +342,7 @@ foreach {list rail_from} [list $small_n [expr {[lindex $rb_c end]}] $small_p 0] 
         rect metal1 $rail_from [expr {$ry-0.115}] $last [expr {$ry+0.115}]
     } else {
         rect metal1 [expr {$first-1.6}] [expr {$ry-0.115}] $last [expr {$ry+0.115}]
-        rect nwell [expr {$first-1.8}] -2.1 [expr {$last+1.4}] 1.2
+        rect nwell [expr {$first-1.8}] -2.095 [expr {$last+1.4}] 1.2
         riser [expr {$first-1.6}] $ry [feed VDD]
     }
     set small_x [expr {$small_x + 1.3}]
