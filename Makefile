@@ -116,6 +116,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
 
+# Pictures for doc/, rendered from the GDS by KLayout's Python module
+layout-png: $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
 $(BUILD)/layout/%.gds: layout/%.tcl
