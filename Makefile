@@ -111,7 +111,7 @@ ring-jitter: build
 
 # LAYOUT
 # Each cell's script writes its GDS; Magic's own views stay in the cell's build folder.
-LAYOUT_CELLS := hakea_vco
+LAYOUT_CELLS := hakea_vco hakea_gm
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
