@@ -192,8 +192,11 @@ proc nb_well_device {name w l x0 gate drain} {
     rect metal1 [expr {$xs-0.13}] [expr {$ry-0.115}] $c [expr {$ry+0.115}]
     # The lower gate contact alone is under the minimum metal1 area.
     rect metal1 [expr {$c-$l/2.0-0.2}] [expr {-$gy-0.115}] [expr {$c+$l/2.0+0.2}] [expr {-$gy+0.115}]
+    # The gate rises left of centre, clear of the drain's via on a short device.
+    set gx [expr {$c - min(0.5, $l / 4.0)}]
+    rect metal1 [expr {$gx-0.16}] [expr {$gy-0.115}] $c [expr {$gy+0.115}]
     tap NB $xs 0
-    tap $gate $c $gy
+    tap $gate $gx $gy
     tap $drain [expr {$c+$sx}] 0
     return [expr {$c + $l / 2.0 + 1.2}]
 }
@@ -301,7 +304,7 @@ foreach tie_x [list [expr {$right_end + 5}] [expr {$right_end + 25}] [expr {$rig
 # BIAS FILTER MIM
 # Above the NMOS row's diode end, bottom plate resting on its own VSS line, top plate down to NBF
 set vss_top [expr {$track0 + $mim_track}]
-set mim_x [expr {$nmos_end - 8}]
+set mim_x [expr {$nmos_end - 22}]
 select clear
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w $mim_w l $mim_l wmax $mim_w lmax $mim_l
