@@ -63,10 +63,10 @@ CROSSING_BENCHES := noise stability gain carrier startup
 
 .PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners ring-jitter
 
-build: $(COSIM_LIB) $(VENV)/.done
+build: $(COSIM_LIB) $(VENV)/.done layout
 
 # signoff takes every core by default. nproc would print 1 here, since it obeys OMP_NUM_THREADS.
-test: test-rtl
+test: test-rtl layout
 	for config in $(CONFIGS); do \
 		signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
 		tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
