@@ -68,7 +68,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file of the carrier")
     parser.add_argument("--start", type=float, default=0.0, help="first time used, in s")
-    parser.add_argument("--prefix", default="", help="put before every figure's name")
     parser.add_argument("--band", type=float, nargs=2, metavar=("LOW_HZ", "HIGH_HZ"), help="also print the frequency noise in this band")
     parser.add_argument("--conversion", help="file holding the conversion gain in Hz/uV, which refers the band noise to the input")
     arguments = parser.parse_args(argv)
@@ -77,9 +76,9 @@ def main(argv=None):
         time, (voltage,) = read_wrdata(arguments.record)
         _, lengths = periods(time, voltage, arguments.start)
         frequency, ratio = summary(lengths)
-        figures = {"freq_khz": frequency / 1e3, "period_ratio_min": ratio,
-                   "period_jitter_ns": 1e9 * float(numpy.std(lengths))}
+        figures = {"freq_khz": frequency / 1e3, "period_ratio_min": ratio}
         if arguments.band:
+            figures["period_jitter_ns"] = 1e9 * float(numpy.std(lengths))
             noise = band_noise_hz(lengths, *arguments.band)
             figures["band_noise_hz"] = noise
             if arguments.conversion:
@@ -91,7 +90,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{arguments.prefix}{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 
