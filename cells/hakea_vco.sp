@@ -27,7 +27,7 @@ XRN1a B1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN1b B1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN1c B1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN1d B1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
-XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; with the wiring of the drawn ring, 240 kHz at tt
 
 XMP2 P2 ICTL A2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, ICTL
 XRP2a VDD A2 VSS sky130_fd_pr__res_high_po_0p35 l=430
@@ -39,7 +39,7 @@ XRN2a B2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN2b B2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN2c B2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN2d B2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
-XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; with the wiring of the drawn ring, 240 kHz at tt
 
 XMP3 P3 ICTL A3 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; four fingers, ICTL
 XRP3a VDD A3 VSS sky130_fd_pr__res_high_po_0p35 l=430
@@ -51,7 +51,7 @@ XRN3a B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN3b B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN3c B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XRN3d B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
-XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; with the wiring of the drawn ring, 240 kHz at tt
 
 * RESTORER
 * A Schmitt trigger with both ends limited to 0.125 uA. Each side can only pull against the

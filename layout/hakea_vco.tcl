@@ -17,8 +17,8 @@ set inv_l 0.15
 set out_p_w 1
 set out_n_w 0.5
 set res_l 430
-set mim_w 20
-set mim_l 20
+set mim_w 19
+set mim_l 19
 
 # RESISTOR ARRAY ORDER
 # Bars from the top of the array down. The signal end of every bar faces the lanes on the left.

@@ -19,10 +19,13 @@ PARTS = (
     ("ring", r"^xvco\."),
 )
 
-# Ring devices whose noise reaches the carrier without passing the control node.
-NBR_DEVICES = r"^xvco\.x(mcr|rcr|mnr|rnr)"
-STARVE_P = r"^xvco\.x(mp|rp){stage}"
-STARVE_N = r"^xvco\.x(mn|rn){stage}"
+# The ring's own devices are found by their nets in the simulated netlist, because an
+# extracted layout renumbers them. Each is a MOSFET by its drain (and gate) with the resistors
+# between its source and a supply: the NMOS reference on NBR, and each stage's starve devices
+# on Pk (gate ICTL) and Qk (gate NBR).
+RING_CELL = "hakea_vco"
+RING_INSTANCE = "xvco"
+SUPPLIES = {"vdd", "vss"}
 
 STAGES = (1, 2, 3)
 SLOPES = ("input_hz_per_v", "nbr_hz_per_v", "p_hz_per_a", "n_hz_per_a")
@@ -108,15 +111,80 @@ def read_slopes(path):
     return slopes
 
 
-def compose(control, nbr, stages_p, stages_n, slopes):
+def read_subckt(path, cell):
+    """Kit devices of one subcircuit as (instance, nets, model), lower case."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside, found = [], False, False
+    for line in lines:
+        fields = line.lower().split()
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found = True
+        elif inside and fields[0].startswith(".ends"):
+            break
+        elif inside and fields[0].startswith("x"):
+            model = next((index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
+            if model is not None:
+                devices.append((fields[0], fields[1:model], fields[model]))
+    if not found:
+        raise NoiseError(f"{path}: no subcircuit {cell}")
+    return devices
+
+
+def degenerated(devices, drain, gate=None):
+    """Instances of the MOSFETs on this drain (and gate), and of the resistors from their sources to a supply."""
+    names = {name for name, nets, model in devices
+             if "fet" in model and nets[0] == drain and (gate is None or nets[1] == gate)}
+    if not names:
+        raise NoiseError(f"no MOSFET drains {drain}" + (f" with its gate on {gate}" if gate else ""))
+    resistors = [(name, set(nets[:2])) for name, nets, model in devices if "res_" in model]
+    pending = {nets[2] for name, nets, model in devices if name in names} - SUPPLIES
+    seen = set()
+    while pending:
+        net = pending.pop()
+        seen.add(net)
+        for name, ends in resistors:
+            if net in ends:
+                names.add(name)
+                pending |= ends - SUPPLIES - seen
+    return names
+
+
+def ring_groups(devices):
+    """The ring's own noise sources: the NMOS reference, and the starve devices of each stage."""
+    groups = {"nbr": degenerated(devices, "nbr")}
+    for stage in STAGES:
+        groups[f"p{stage}"] = degenerated(devices, f"p{stage}", "ictl")
+        groups[f"n{stage}"] = degenerated(devices, f"q{stage}", "nbr")
+    return groups
+
+
+def ring_power(devices, instances):
+    prefixes = tuple(f"{RING_INSTANCE}.{name}." for name in instances)
+    return sum(power for device, power in devices.items() if device.startswith(prefixes))
+
+
+def compose(control, nbr, stages_p, stages_n, slopes, ring):
     """Input-referred parts in uVrms: control-node devices, then the ring's own references."""
     parts = {name: group(control, pattern) for name, pattern in PARTS}
     # Devices of no part (the ring copy, which .noise leaves silent) are rounding at most.
     parts["other"] = max(sum(control.values()) - sum(parts.values()), 0.0)
-    carrier = slopes["nbr_hz_per_v"] ** 2 * group(nbr, NBR_DEVICES)
+    carrier = slopes["nbr_hz_per_v"] ** 2 * ring_power(nbr, ring["nbr"])
     for stage in STAGES:
-        carrier += slopes["p_hz_per_a"] ** 2 * group(stages_p[stage], STARVE_P.format(stage=stage))
-        carrier += slopes["n_hz_per_a"] ** 2 * group(stages_n[stage], STARVE_N.format(stage=stage))
+        carrier += slopes["p_hz_per_a"] ** 2 * ring_power(stages_p[stage], ring[f"p{stage}"])
+        carrier += slopes["n_hz_per_a"] ** 2 * ring_power(stages_n[stage], ring[f"n{stage}"])
     parts["ring_references"] = carrier / slopes["input_hz_per_v"] ** 2
     parts["ring"] += parts["ring_references"]
     poly = group(control, r"^xgm\..*\.x0\.r(body|head)$")
@@ -130,7 +198,7 @@ def compose(control, nbr, stages_p, stages_n, slopes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="where the bench wrote its rawfiles and slopes.txt")
+    parser.add_argument("folder", help="the run's folder: the bench's rawfiles and slopes.txt, and the cells it simulated (cells.spice)")
     arguments = parser.parse_args(argv)
     folder = arguments.folder
 
@@ -140,7 +208,8 @@ def main(argv=None):
         stages_p = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_p_noise.raw")), "onoise") for stage in STAGES}
         stages_n = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_n_noise.raw")), "onoise") for stage in STAGES}
         slopes = read_slopes(os.path.join(folder, "slopes.txt"))
-        figures = compose(control, nbr, stages_p, stages_n, slopes)
+        ring = ring_groups(read_subckt(os.path.join(folder, "cells.spice"), RING_CELL))
+        figures = compose(control, nbr, stages_p, stages_n, slopes, ring)
     except NoiseError as error:
         print(f"chainnoise: {error}", file=sys.stderr)
         return 1
