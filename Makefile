@@ -105,9 +105,10 @@ startup-corners: build
 	{ signoff sim signoff/hakea.toml startup_slow --corner ss_cold,ff_hot 2>&1 \
 		|| echo "startup_slow exited with $$?"; } | tee runs/startup_slow_corners.txt
 
+# The jitter deck sizes its sources from the schematic's device names, so it runs on the schematic.
 ring-jitter: build
 	mkdir -p runs
-	{ signoff sim signoff/hakea.toml ring_jitter --corner tt 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt
+	{ signoff sim signoff/hakea.toml ring_jitter --corner tt --schematic 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt
 
 # LAYOUT
 # Each cell's script writes its GDS; Magic's own views stay in the cell's build folder.

@@ -148,7 +148,7 @@ while k < 5
   let v_ctl[k] = v(ictl_ring)
   let v_nbr[k] = v(xring.nbr)
   destroy all
-  tran 10n 220u
+  tran 50n 220u
   let level = v(vdd)[0] / 2
   meas tran period trig v(carrier_ring) val=$&level rise=5 targ v(carrier_ring) val=$&level rise=45
   let carrier_hz[k] = 40 / period

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, from the specification and the plan alone, by
 working concrete cases through it by hand. Nothing was simulated in the review. A second reading
-of the plan added R13 to R15. Each finding below is kept with the test or run that now covers it.
+of the plan added R13 to R15. The first cut was then reviewed from its netlists and from cases
+rerun on it, which added DR16 to DR22 (DR20, the electrode capacitance, goes with the datasheet).
+Each finding below is kept with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,55 @@ of the plan added R13 to R15. Each finding below is kept with the test or run th
      - The power-on delay is a share of IBIAS charging a MIM capacitor, gated by a supply level
        detector, so it starts only when VDD has passed about 1.4 V and the reference conducts.
      - ``startup_slow_ramp`` and ``startup_late_ibias`` rows
+   * - DR16
+     - The whole chain's input noise was 8.6 uVrms. The rest current is about 10 000 times the
+       signal current of 1 uV, and its plain 8 um2 mirrors added 7.8 uVrms, mostly flicker. The
+       ring's NMOS reference and starve devices added about 2 uVrms.
+     - serious
+     - ``res_high_po`` degeneration on every device whose current reaches ICTL (0.17 V on the NMOS
+       line, 0.3 to 0.37 V on the PMOS mirrors) and on the ring's references and starve devices
+       (0.18 V), and a long-L device into a 40 um MIM on the core's bias line, shorted by the
+       settle signal. CHAIN_NOISE
+     - own row ``chain_noise`` at every corner (a ``.noise`` estimate on the extracted core), and
+       ``make ring-jitter`` (``runs/ring_jitter.txt``)
+   * - DR17
+     - A 70 ns runt was counted as a carrier period in two of twenty mismatch samples, and the
+       gain bench's own resolution set most of its linearity figure.
+     - serious
+     - The runt came from the second stage of the restorer: its pull-up was limited to 0.125 uA,
+       and the fast third stage kicked it back through its gate-drain capacitance. The restorer
+       is now a Schmitt trigger limited at both ends. The sweep runs at reltol 1e-4 with the
+       frequency fitted over every edge, and halving its time step moves the linearity by
+       0.0001 % of span. Every bench that measures periods prints ``period_ratio_min``.
+     - own rows ``carrier_edges_mismatch``, ``linearity_mismatch``, ``conversion_gain_mismatch``
+       and ``carrier_rest_mismatch`` (ten samples at tt)
+   * - DR18
+     - A 20 mV step at the electrodes kept the LNA outside 10 mV of rest for 49 s, because the
+       electrode hold (21 s) was far slower than the LNA's high-pass, whose corner spread 17
+       times over the corners.
+     - serious
+     - An input hold of four NMOS in series from each LNA input to VSS, biased from a current
+       like the pseudo-resistors (about 1.2 Hz at every corner), and a translinear replica of
+       identical devices for the pseudo-resistors, which narrows the LNA's own corner to 0.16 Hz
+       at ss_cold and 0.96 Hz at ff, 1.7 V, 50 C. ARTEFACT
+     - own row ``artefact_recovery`` at every corner, and ``highpass_corner``
+   * - DR19
+     - At ss_cold, 1.7 V the LNA bias devices ``XMnb``, ``XMpf`` and ``XMk3`` sat in triode, and the
+       replica drew 2.4 to 4.7 nA from the mid-supply divider.
+     - minor
+     - Bias currents from series and parallel stacks of identical devices, VBP raised by 0.07 V,
+       and the replica loads VREF with gates only. At ss_cold, 1.7 V ``XMnb`` has 0.127 V across it
+       against a saturation voltage of 0.079 V.
+     - ``make crossings`` (``runs/crossings.txt``) and the high-pass spread of DR18
+   * - DR21
+     - No fixed power-on delay serves both a 10 ms and a 20 us supply ramp.
+     - serious
+     - POR_FIX
+     - ``startup_slow_ramp`` at tt in CI and at ss_cold and ff_hot by ``make startup-corners``,
+       with ``startup``, ``startup_late_ibias`` and ``startup_with_mismatch``
+   * - DR22
+     - CI took 31 minutes, and the 10 ms ramp alone ran 18 to 23 minutes at each corner.
+     - serious
+     - The slow-ramp row runs at tt in CI and at the other corners in a recorded make target, the
+       artefact bench leaves the ring out, and the gain sweep stops the first chain's ring.
+     - CI wall time printed by ``.ci/run``
