@@ -11,10 +11,10 @@ XMvco IB_VCO IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.
 
 * POWER-ON RESET CURRENTS
 * Every POR current is a share of IBIAS, so the delay cannot start before the reference conducts.
-XMpn pg IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 17 to 26 nA into the PMOS reference
+XMpn pg IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 20 to 30 nA into the PMOS reference
 XMpd pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; PMOS reference diode
 XMpc pc pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 5.5 nA of charge current
-XMpu dt pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 5.5 nA pull-up of the detector node
+XMpu dt pg VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 7 nA pull-up of the detector node
 
 * SUPPLY LEVEL DETECTOR
 * k2 sits a PMOS diode drop below VDD. It turns XMdn on once VDD passes about 1.4 V,
@@ -25,12 +25,12 @@ XMdn dt k2 dn VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMst dn steady VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the detector while VDD still rises
 
 * SUPPLY SLOPE DETECTOR
-* The ramp drives C dVDD/dt into XMsd on top of three units of standing current, and XMsm
-* copies the sum against four units. steady falls while VDD rises faster than one unit
-* over XCs (75 to 110 V/s) and holds dt high. The standing current keeps XMsd fast, so
-* the detector lets go within about 200 us of a 20 us ramp.
+* The ramp drives C dVDD/dt into XMsd on top of five units of standing current, and XMsm
+* copies the sum against six units. steady falls while VDD rises faster than about 90 V/s
+* and holds dt high, so the delay below starts only once the supply has stopped rising.
+* The standing current keeps XMsd fast, so steady rises about 220 us after a 20 us ramp.
 XCs slope VDD sky130_fd_pr__cap_mim_m3_1 W=77 L=77 ; 12 pF
-XMsb1 slope pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, about 1 nA at every corner
+XMsb1 slope pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, about 1.2 nA at every corner
 XMsb2 slope pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb3 slope pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb4 slope pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,13 +41,13 @@ XMsr3 steady pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58
 XMsr4 steady pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsr5 steady pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsr6 steady pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsd slope slope VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; large for matching with XMsm
+XMsd slope slope VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; large, the margin at rest is only one unit in six
 XMsm steady slope VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TIMING CAPACITOR
 XMsw vc dt pc VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; passes the charge current once VDD is up
-XMrst vc dt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; empties the capacitor while VDD is low
-XCt vc VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 ; 2 pF, with 5 to 10 nA about 200 us to mid-supply
+XMrst vc dt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; empties the capacitor while VDD is low or still rising
+XCt vc VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 ; 1.2 pF, 80 to 100 us after steady rises
 
 * THRESHOLD WITH HYSTERESIS
 XMip por vc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long L limits the crowbar current on the slow ramp
