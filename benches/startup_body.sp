@@ -1,6 +1,5 @@
 * Start-up from a supply ramp in normal mode, with RSTN and TEST left to their pulls. A deck that
-* includes this sets tramp (the ramp), ibias_on (when IBIAS starts) and tstep (the print and
-* maximum step of the start-up record).
+* includes this sets tramp (the ramp) and ibias_on (when IBIAS starts).
 .include ../cells/hakea_top.sp
 .include macro_fixture.sp
 .param sig_uv=0 tone_hz=1k
@@ -9,9 +8,6 @@
 VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Ibias vdd ibias dc 1u pwl(0 0 {ibias_on+1n} 0 {ibias_on+1u} 1u)
 Rbias vdd ibias 1g
-
-* The resistor only carries tstep into the control section.
-Rstep step 0 {tstep}
 
 * CLOCK STOPPED
 Vclk clk_a 0 0
@@ -28,8 +24,7 @@ if ibias_end > ramp_end
   let settle_from = ibias_end
 end
 let stop = settle_from + record
-let step = @Rstep[resistance]
-tran $&step $&stop 0 $&step uic
+tran 100n $&stop uic
 wrdata startup.txt v(xdut.outp) v(xdut.outn) v(xdut.carrier)
 echo "$&settle_from" > settle_from.txt
 
