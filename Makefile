@@ -59,7 +59,7 @@ test-rtl: lint-rtl $(COSIM_LIB) $(VENV)/.done
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_1v9_20c,ff_1v7_50c,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := noise stability gain carrier startup
+CROSSING_BENCHES := noise stability artefact gain carrier startup
 
 .PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners ring-jitter
 

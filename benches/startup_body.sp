@@ -14,6 +14,11 @@ Vclk clk_a 0 0
 Aclk [clk_a] [clk] stopped_clock
 .model stopped_clock adc_bridge in_low=0.5 in_high=0.5
 
+* The ring runs through the whole ramp, and on the 10 ms ramp the default reltol of 1e-3 takes
+* 20 minutes at tt. At 3e-3 the run takes about half as long, and the node error stays near 3 mV
+* against the 20 mV band.
+.option reltol=3e-3
+
 .control
 save xdut.outp xdut.outn xdut.carrier
 let ramp_end = @VDD[pwl][2]

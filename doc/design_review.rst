@@ -115,7 +115,8 @@ Each finding below is kept with the test or run that now covers it.
      - ``res_high_po`` degeneration on every device whose current reaches ICTL (0.17 V on the NMOS
        line, 0.3 to 0.37 V on the PMOS mirrors) and on the ring's references and starve devices
        (0.18 V), and a long-L device into a 40 um MIM on the core's bias line, shorted by the
-       settle signal. CHAIN_NOISE
+       settle signal. The whole chain now reads 3.43 uVrms at tt,
+       3.28 at ss_cold and 3.65 at ff_hot on the extracted core, against 9.2 to 10.1 before.
      - own row ``chain_noise`` at every corner (a ``.noise`` estimate on the extracted core), and
        ``make ring-jitter`` (``runs/ring_jitter.txt``)
    * - DR17
@@ -137,7 +138,8 @@ Each finding below is kept with the test or run that now covers it.
      - An input hold of four NMOS in series from each LNA input to VSS, biased from a current
        like the pseudo-resistors (about 1.2 Hz at every corner), and a translinear replica of
        identical devices for the pseudo-resistors, which narrows the LNA's own corner to 0.16 Hz
-       at ss_cold and 0.96 Hz at ff, 1.7 V, 50 C. ARTEFACT
+       at ss_cold and 0.96 Hz at ff, 1.7 V, 50 C. A 20 mV step now recovers in 1.8 s at tt, 3.4 s at
+       ss_cold and 1.1 s at ff_hot.
      - own row ``artefact_recovery`` at every corner, and ``highpass_corner``
    * - DR19
      - At ss_cold, 1.7 V the LNA bias devices ``XMnb``, ``XMpf`` and ``XMk3`` sat in triode, and the
@@ -150,7 +152,10 @@ Each finding below is kept with the test or run that now covers it.
    * - DR21
      - No fixed power-on delay serves both a 10 ms and a 20 us supply ramp.
      - serious
-     - POR_FIX
+     - A slope detector (12 pF of MIM into a diode that carries five units of 1.2 nA from
+       IBIAS, compared with six) holds the reset while VDD rises faster than about 90 V/s, and the
+       short delay follows. The reset then ends 150 to 190 us after a 10 ms ramp and 290 to
+       335 us after a 20 us ramp.
      - ``startup_slow_ramp`` at tt in CI and at ss_cold and ff_hot by ``make startup-corners``,
        with ``startup``, ``startup_late_ibias`` and ``startup_with_mismatch``
    * - DR22

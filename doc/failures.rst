@@ -106,3 +106,66 @@ Carrier edges and the gain bench
   nanoseconds. Halving the time step moved the figure from 0.37 to 0.23 to 0.11 %, while the
   ring node gave 0.05 % at every step. Fixed with reltol 1e-4 in the sweep and the frequency
   fitted over every edge. Halving the time step now moves the figure by 0.0001 % of span.
+
+Transconductor and ring
+-----------------------
+
+- **Tails in triode at tt.** A 0.3 V drop on the tails' degeneration left them at 0.09 V across
+  the device, because the pair's sources sit near 0.34 V at ss_cold. Fixed with the whole NMOS
+  line at 0.17 V and an LVT input pair.
+- **PMOS starve devices in triode at ss_cold.** A 0.37 V drop on the ring's PMOS references put
+  ICTL at 0.60 V. Fixed with a 0.18 V drop.
+- **Bias filter corner of 22 Hz at ff_hot.** The filter device at L = 8 um gave 1.9 GOhm there.
+  Fixed with L = 16 um, at least 4 GOhm.
+- **A false operating point in a hand-run deck.** Without the configuration's ``.spiceinit``
+  (``ngbehavior=hsa``) ngspice found the LNA common mode at 0.61 V, which looked like large
+  common-mode noise reaching ICTL. The sign-off runs show none.
+- **The whole-chain estimate named ring devices by their schematic names,** so on the extracted
+  ring, whose devices are renumbered, its reference and starve groups would have been empty.
+  Fixed by finding each group by its nets in the simulated netlist, with a test that the
+  schematic and the renumbered ring give the same figures.
+- **The drawn ring ran 7.6 % slow** (233 kHz on the schematic, 216 kHz extracted, at 0.8 uA),
+  from about 0.9 pF of wiring. Fixed by shrinking the node capacitors from 20 to 19 um square,
+  which gives 243 kHz at rest on the extracted core at tt.
+
+LNA bias and input hold
+-----------------------
+
+- **An LVT replica made the high-pass spread worse,** 0.04 to 6 Hz. At ff_hot the narrow LVT
+  threshold is 0.26 V, the replica diodes sat at 5 mV across them and the loop stopped working.
+  Fixed by going back to standard-threshold devices.
+- **A replica follower at L = 2 um** raised the replica node to 1.63 V, so the current source
+  above it had 74 mV across it and ran in triode at ss_cold, and the corner moved 1.7 times
+  between 1.7 and 1.9 V. Fixed by keeping L = 0.5 um.
+- **Mirrors of unlike widths** (W = 0.42 against W = 4 um) gave 2 to 5 times the intended current.
+  Fixed with series and parallel stacks of identical devices.
+- **The CMFB replica loaded the divider** with 2.4 to 4.7 nA. Fixed by taking VGPR from the
+  buffered replica node.
+
+Power-on reset
+--------------
+
+- **The slope detector held nothing.** PMOS copies whose width differs from the diode's do not
+  follow W/L (W = 0.5, L = 3 um gave 26.7 nA where 6 nA was expected), so the threshold sat near
+  7 nA, far above the 1.7 nA of a 10 ms ramp. Fixed with identical W = 1, L = 16 um units, 0.95
+  to 1.11 nA at every corner and crossing. A W = 2 um device of the same length carries the same
+  current as a W = 1 um one, a model-bin effect, so it is avoided.
+- **Release after a fast ramp came too late,** 440 us at tt with three standing units against
+  four and a 2 pF timing capacitor, which would have pushed the self-test past its record. Fixed
+  with five units against six and 1.2 pF.
+
+Layout
+------
+
+- **Magic exits 0 when a script error stops it,** so an old GDS survived and was checked. The
+  make rule deletes the GDS first and fails on ``Error`` in the log.
+- **The layout came out twice its size.** Without ``snap internal`` Magic takes box coordinates in
+  lambda. The scripts set it first.
+- **Via and metal rules.** A 0.26 um via1 failed via.5a and m2.5, so vias are 0.32 um. The
+  generator leaves 0.05 um of metal1 between overlapping finger rings (m1.2), so each row gets a
+  painted rail. Its lower gate contact on short devices is under the minimum metal1 area (m1.6)
+  and is widened. Nwell patches short of the device wells left notches (nwell.2a).
+- **The MIM generator shrank the filter capacitor.** It clamps w and l to 30 um with only a line
+  on stderr, so the 40 um capacitor of ``hakea_gm`` was drawn 30 um square. Fixed by passing
+  ``wmax 40 lmax 40``.
+- **Vias under the MIM and too close to a gate riser** (capm.8, via2.4, m2.2) were moved.
