@@ -150,7 +150,9 @@ while k < 5
   destroy all
   tran 50n 220u
   let level = v(vdd)[0] / 2
-  meas tran period trig v(carrier_ring) val=$&level rise=5 targ v(carrier_ring) val=$&level rise=45
+  * The slow ring node, not the carrier, gives the edge times: interpolated on a nanosecond
+  * edge at this step they scatter by tens of nanoseconds.
+  meas tran period trig v(xring.n3) val=$&level rise=5 targ v(xring.n3) val=$&level rise=45
   let carrier_hz[k] = 40 / period
   destroy all
   let k = k + 1

@@ -4,7 +4,7 @@ VDD vdd 0 {vdd}
 .include chain_fixture.sp
 
 .control
-save outp outn carrier2
+save outp outn carrier2 xcore2.xvco.n3
 op
 let lna_cm_v = (v(outp) + v(outn)) / 2
 print lna_cm_v
@@ -21,16 +21,12 @@ let lowpass_khz = lowpass_hz / 1000
 print lowpass_khz
 
 * CORE SWEEP OVER THE INPUT THAT +-1 MV MAPS TO
-* Each point is referred to the LNA input, so the fitted slope is the conversion gain. The carrier
-* edges take a few nanoseconds, and at the default reltol their interpolated times scatter by tens
-* of nanoseconds, which alone read as 0.3 % of span. At reltol 1e-4, with the frequency fitted
-* over every edge, halving the time step to 25 ns moved the linearity of the first-cut core at tt
-* from 0.0670 to 0.0669 % of span. The sweep vectors live in the constants plot, which every
-* transient plot can see, and each transient plot is destroyed once its record is written.
-* The first chain's bias is switched off for the sweep, so its ring stops and only the driven
-* core is integrated.
-option reltol=1e-4
-alter ibias dc = 0
+* Each point is referred to the LNA input, so the fitted slope is the conversion gain. The
+* frequency is fitted over every edge of the last ring node, whose slow edges give exact
+* crossing times. The nanosecond carrier edges, interpolated over 50 ns steps, scatter by tens of
+* nanoseconds and alone read as 0.3 % of span, so the carrier is recorded only for its shortest
+* period. The sweep vectors live in the constants plot, which every transient plot can see, and
+* each transient plot is destroyed once its record is written.
 setplot const
 let lna_gain = ac1.lna_gain_1k
 let cm = op1.lna_cm_v
@@ -43,7 +39,7 @@ while k < points
   alter vcp dc = $&cm + $&core_v / 2
   alter vcn dc = $&cm - $&core_v / 2
   tran 50n 120u
-  wrdata carrier_{$&k}.txt v(carrier2)
+  wrdata carrier_{$&k}.txt v(carrier2) v(xcore2.xvco.n3)
   echo "$&input_v carrier_{$&k}.txt" >> sweep.txt
   destroy all
   let k = k + 1

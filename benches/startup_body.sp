@@ -15,12 +15,13 @@ Aclk [clk_a] [clk] stopped_clock
 .model stopped_clock adc_bridge in_low=0.5 in_high=0.5
 
 * The ring runs through the whole ramp, and on the 10 ms ramp the default reltol of 1e-3 takes
-* 20 minutes at tt. At 3e-3 the run takes about half as long, and the node error stays near 3 mV
-* against the 20 mV band.
+* 20 minutes at tt. At 3e-3 the run takes about half as long. The carrier's periods are then
+* read on the last ring node, whose slow edges give exact crossing times, because the
+* nanosecond carrier edges, interpolated over the longer steps, scatter its periods by 1 to 2 %.
 .option reltol=3e-3
 
 .control
-save xdut.outp xdut.outn xdut.carrier
+save xdut.outp xdut.outn xdut.xcore.xvco.n3
 let ramp_end = @VDD[pwl][2]
 let ibias_end = @Ibias[pwl][4]
 let settle_from = ramp_end
@@ -30,7 +31,7 @@ if ibias_end > ramp_end
 end
 let stop = settle_from + record
 tran 100n $&stop uic
-wrdata startup.txt v(xdut.outp) v(xdut.outn) v(xdut.carrier)
+wrdata startup.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvco.n3)
 echo "$&settle_from" > settle_from.txt
 
 * settled reference from the operating point at the final supply
@@ -38,5 +39,5 @@ let final = @VDD[dc]
 alter @VDD[pwl] = [ 0 $&final 1 $&final ]
 alter @Ibias[pwl] = [ 0 1u 1 1u ]
 tran 100n 100u
-wrdata reference.txt v(xdut.outp) v(xdut.outn) v(xdut.carrier)
+wrdata reference.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.xvco.n3)
 .endc

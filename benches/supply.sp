@@ -5,7 +5,7 @@ VDD vdd 0 dc {vdd} ac 0
 .include chain_fixture.sp
 
 .control
-save outp outn carrier2 vdd
+save outp outn carrier2 xcore2.xvco.n3 vdd
 op
 let outp_op = v(outp)
 let outn_op = v(outn)
@@ -24,7 +24,10 @@ let lna_gain_50 = mag(v(outp) - v(outn))
 print lna_gain_50
 
 * STATIC SLOPES OF THE CORE FROM SHORT TRANSIENTS
-* Runs: operating point, differential input +20 mV, common mode +20 mV, supply +50 mV.
+* Runs: operating point, differential input +20 mV, common mode +20 mV, supply +50 mV. The first
+* chain's bias is switched off, so its ring stops and only the driven core is integrated. Periods
+* are taken on the slow ring node, where interpolated edge times do not scatter with the step.
+alter ibias dc = 0
 setplot const
 let vp = op1.outp_op
 let vn = op1.outn_op
@@ -54,10 +57,10 @@ while k < 4
   alter vcp dc = $&p
   alter vcn dc = $&n
   alter vdd dc = $&s
-  tran 50n 200u
+  tran 50n 120u
   wrdata carrier_{$&k}.txt v(carrier2)
   let level = s / 2
-  meas tran period trig v(carrier2) val=$&level rise=5 targ v(carrier2) val=$&level rise=25
+  meas tran period trig v(xcore2.xvco.n3) val=$&level rise=5 targ v(xcore2.xvco.n3) val=$&level rise=25
   let carrier_hz[k] = 20 / period
   destroy all
   let k = k + 1

@@ -7,8 +7,8 @@ import sys
 import numpy
 
 from meas.linefit import FitError, best_line
-from meas.periods import PeriodError, fitted_frequency, period_ratio_min, read_carrier
-from meas.wave import WaveError
+from meas.periods import PeriodError, carrier_edges, fitted_frequency, period_ratio_min
+from meas.wave import WaveError, read_wrdata
 
 
 def read_index(path):
@@ -33,19 +33,23 @@ def read_index(path):
 
 
 def measure(points, skip):
-    """Inputs, carrier frequencies and the worst period ratio over every point."""
+    """Inputs, ring frequencies and the carrier's worst period ratio over every point.
+
+    Each record holds the carrier and the last ring node. The frequency comes from the ring
+    node's slow edges, and the shortest period from the carrier, where a runt would show.
+    """
     inputs, frequencies, ratios = [], [], []
     for value, record in points:
-        edges = read_carrier(record, skip)
+        time, (carrier, ring) = read_wrdata(record, columns=2)
         inputs.append(value)
-        frequencies.append(fitted_frequency(edges))
-        ratios.append(period_ratio_min(edges))
+        frequencies.append(fitted_frequency(carrier_edges(time, ring, skip)))
+        ratios.append(period_ratio_min(carrier_edges(time, carrier, skip)))
     return numpy.array(inputs), numpy.array(frequencies), min(ratios)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("index", help="lines of input (V, referred to the LNA input) and carrier record")
+    parser.add_argument("index", help="lines of input (V, referred to the LNA input) and record of carrier and last ring node")
     parser.add_argument("--skip", type=int, default=5, help="edges left out at the start of each record")
     arguments = parser.parse_args(argv)
 

@@ -56,11 +56,14 @@ class PeriodsTest(unittest.TestCase):
 
 class SweepTest(unittest.TestCase):
     def sweep(self, folder, frequencies, runt_point=None, inputs=None):
+        """Records of the carrier and of a ring node, a slow triangle at the same frequency."""
         inputs = numpy.linspace(-1e-3, 1e-3, len(frequencies)) if inputs is None else inputs
         with open(os.path.join(folder, "sweep.txt"), "w") as index:
             for point, (value, frequency) in enumerate(zip(inputs, frequencies)):
                 runt_at = 100e-6 if point == runt_point else None
-                write(os.path.join(folder, f"carrier_{point}.txt"), *square(frequency, 200e-6, runt_at=runt_at))
+                time, carrier = square(frequency, 200e-6, runt_at=runt_at)
+                ring = 1.8 * numpy.abs(2 * ((time * frequency + 0.25) % 1) - 1)
+                numpy.savetxt(os.path.join(folder, f"carrier_{point}.txt"), numpy.column_stack([time, carrier, time, ring]))
                 index.write(f"{value} carrier_{point}.txt\n")
         return os.path.join(folder, "sweep.txt")
 
@@ -80,6 +83,22 @@ class SweepTest(unittest.TestCase):
             path = self.sweep(folder, 240e3 - 2e7 * inputs)
             values, frequencies, _ = sweep.measure(sweep.read_index(path), skip=5)
             self.assertLess(numpy.polyfit(values, frequencies, 1)[0], 0)
+
+    def test_runt_leaves_the_frequency(self):
+        with tempfile.TemporaryDirectory() as folder:
+            inputs = numpy.linspace(-1e-3, 1e-3, 5)
+            path = self.sweep(folder, 240e3 + 2e7 * inputs, runt_point=4)
+            _, frequencies, ratio = sweep.measure(sweep.read_index(path), skip=5)
+            self.assertAlmostEqual(frequencies[4] / 260e3, 1, delta=1e-4)
+            self.assertLess(ratio, 0.6)
+
+    def test_one_record_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sweep.txt")
+            write(os.path.join(folder, "carrier_0.txt"), *square(240e3, 200e-6))
+            with open(path, "w") as index:
+                index.write("0 carrier_0.txt\n")
+            self.assertEqual(sweep.main([path]), 1)
 
     def test_worst_ratio_from_any_point(self):
         with tempfile.TemporaryDirectory() as folder:
