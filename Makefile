@@ -61,7 +61,7 @@ CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_1v9_20c,ff_1v7_50c,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := noise stability artefact gain carrier startup
 
-.PHONY: build venv test chain selftest-corners supply-transient gain-crossing crossings startup-corners ring-jitter
+.PHONY: build venv test chain selftest-corners supply-transient crossings startup-corners ring-jitter
 
 build: $(COSIM_LIB) $(VENV)/.done layout
 
@@ -88,10 +88,6 @@ supply-transient: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml supply_transient --corner tt 2>&1 || echo "supply_transient exited with $$?"; \
 	  signoff sim signoff/hakea.toml supply --corner tt 2>&1 || echo "supply exited with $$?"; } | tee runs/supply_transient.txt
-
-gain-crossing: build
-	mkdir -p runs
-	{ signoff sim signoff/hakea.toml gain --corner ff_hot --at vdd=1.7 2>&1 || echo "gain exited with $$?"; } | tee runs/gain_ff_1v7_50c.txt
 
 # Each block's shortest bench once at every crossing.
 crossings: build
