@@ -58,6 +58,8 @@ test-rtl: lint-rtl $(COSIM_LIB) $(VENV)/.done
 # SIGN-OFF AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(subst ,, )
 CROSSINGS := ss_1v9_20c,ff_1v7_50c,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := noise stability artefact gain carrier startup
 
@@ -80,9 +82,8 @@ chain: build
 # Too long for CI. Each writes its result to runs/, failures too.
 selftest-corners: build
 	mkdir -p runs
-	{ for corner in $(CORNERS); do \
-		signoff sim signoff/hakea.toml selftest --corner $$corner 2>&1 || echo "selftest at $$corner exited with $$?"; \
-	done; } | tee runs/selftest_corners.txt
+	{ signoff sim signoff/hakea.toml selftest --corner $(subst $(space),$(comma),$(CORNERS)) 2>&1 \
+		|| echo "selftest exited with $$?"; } | tee runs/selftest_corners.txt
 
 supply-transient: build
 	mkdir -p runs

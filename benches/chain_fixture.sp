@@ -1,5 +1,6 @@
-* The chain from electrodes to tissue without the sequencer, in ELECTRODE, and a second core that a
-* deck drives itself for static slopes. A deck that includes this feeds vdd and sets sig_ac.
+* The chain from electrodes to the transconductor without the sequencer, in ELECTRODE, and a second
+* core that a deck drives itself for static slopes. A deck that includes this feeds vdd and sets
+* sig_ac.
 .include ../cells/hakea_core.sp
 
 * ELECTRODES
@@ -9,7 +10,7 @@ Celp elp_c elp 1n
 Reln 0 eln_c 20k
 Celn eln_c eln 1n
 
-* CHAIN TO THE CORE
+* CHAIN TO THE TRANSCONDUCTOR
 Ibias vdd ibias 1u
 Rbias vdd ibias 1g
 Vsel1 sel1 0 0
@@ -20,11 +21,14 @@ Xbias vdd 0 ibias rstn test settle settleb rstn_int ib_lna ib_gm ib_vco hakea_bi
 Xstep vtest 0 tap1 0 hakea_step
 Xmux vdd 0 elp eln tap1 0 sel1 sel0 inp inn hakea_mux
 Xlna vdd 0 inp inn outp outn ib_lna settle settleb hakea_lna
-Xcore vdd 0 outp outn ib_gm ib_vco settleb carrier hakea_core
-Xtx vdd 0 carrier tx hakea_tx
-Rtissue tx tissue 2k
-Ctissue tissue 0 1n
-Rleak tissue 0 10meg
+
+* The LNA is loaded by the transconductor, whose control current runs into a fixed voltage near the
+* ring's input instead of a ring. Only the driven core below then has a running ring, which
+* halves the cost of every transient.
+Xgm vdd 0 outp outn ib_gm settleb ictl hakea_gm
+Victl ictl 0 {vdd - 0.7}
+* WIRE LOAD
+Cw_ictl ictl 0 20f
 
 * CORE FOR THE STATIC SLOPES
 * A second core with its own bias, which the deck drives through cp and cn.

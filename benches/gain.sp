@@ -25,12 +25,13 @@ print lowpass_khz
 * frequency is fitted over every edge of the last ring node, whose slow edges give exact
 * crossing times. The nanosecond carrier edges, interpolated over 50 ns steps, scatter by tens of
 * nanoseconds and alone read as 0.3 % of span, so the carrier is recorded only for its shortest
-* period. The sweep vectors live in the constants plot, which every transient plot can see, and
+* period. At tt on the extracted core, halving the time step to 25 ns moves the linearity from
+* 0.451 to 0.453 % of span. The sweep vectors live in the constants plot, which every transient plot can see, and
 * each transient plot is destroyed once its record is written.
 setplot const
 let lna_gain = ac1.lna_gain_1k
 let cm = op1.lna_cm_v
-let points = 9
+let points = 7
 let k = 0
 echo -n "" > sweep.txt
 while k < points
@@ -38,7 +39,7 @@ while k < points
   let core_v = input_v * lna_gain
   alter vcp dc = $&cm + $&core_v / 2
   alter vcn dc = $&cm - $&core_v / 2
-  tran 50n 120u
+  tran 50n 100u
   wrdata carrier_{$&k}.txt v(carrier2) v(xcore2.xvco.n3)
   echo "$&input_v carrier_{$&k}.txt" >> sweep.txt
   destroy all

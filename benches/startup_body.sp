@@ -14,13 +14,9 @@ Vclk clk_a 0 0
 Aclk [clk_a] [clk] stopped_clock
 .model stopped_clock adc_bridge in_low=0.5 in_high=0.5
 
-* The ring runs through the whole ramp, and on the 10 ms ramp the default reltol of 1e-3 takes
-* 20 minutes at tt. At 3e-3 the run takes about half as long. The carrier's periods are then
-* read on the last ring node, whose slow edges give exact crossing times, because the
-* nanosecond carrier edges, interpolated over the longer steps, scatter its periods by 1 to 2 %.
-.option reltol=3e-3
-
 .control
+* The carrier's periods are read on the last ring node, whose slow edges give exact crossing
+* times. The nanosecond carrier edges, interpolated over 100 ns steps, scatter its periods.
 save xdut.outp xdut.outn xdut.xcore.xvco.n3
 let ramp_end = @VDD[pwl][2]
 let ibias_end = @Ibias[pwl][4]

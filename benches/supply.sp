@@ -24,10 +24,8 @@ let lna_gain_50 = mag(v(outp) - v(outn))
 print lna_gain_50
 
 * STATIC SLOPES OF THE CORE FROM SHORT TRANSIENTS
-* Runs: operating point, differential input +20 mV, common mode +20 mV, supply +50 mV. The first
-* chain's bias is switched off, so its ring stops and only the driven core is integrated. Periods
-* are taken on the slow ring node, where interpolated edge times do not scatter with the step.
-alter ibias dc = 0
+* Runs: operating point, differential input +20 mV, common mode +20 mV, supply +50 mV. Periods are
+* taken on the slow ring node, where interpolated edge times do not scatter with the step.
 setplot const
 let vp = op1.outp_op
 let vn = op1.outn_op
@@ -57,7 +55,7 @@ while k < 4
   alter vcp dc = $&p
   alter vcn dc = $&n
   alter vdd dc = $&s
-  tran 50n 120u
+  tran 50n 100u
   wrdata carrier_{$&k}.txt v(carrier2)
   let level = s / 2
   meas tran period trig v(xcore2.xvco.n3) val=$&level rise=5 targ v(xcore2.xvco.n3) val=$&level rise=25

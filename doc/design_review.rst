@@ -125,9 +125,9 @@ Each finding below is kept with the test or run that now covers it.
      - serious
      - The runt came from the second stage of the restorer: its pull-up was limited to 0.125 uA,
        and the fast third stage kicked it back through its gate-drain capacitance. The restorer
-       is now a Schmitt trigger limited at both ends. The sweep runs at reltol 1e-4 with the
-       frequency fitted over every edge, and halving its time step moves the linearity by
-       0.0001 % of span. Every bench that measures periods prints ``period_ratio_min``.
+       is now a Schmitt trigger limited at both ends. The sweep fits the frequency over every
+       edge of the last ring node, whose slow edges give exact crossing times. Every bench that
+       measures periods prints ``period_ratio_min`` from the carrier.
      - own rows ``carrier_edges_mismatch``, ``linearity_mismatch``, ``conversion_gain_mismatch``
        and ``carrier_rest_mismatch`` (ten samples at tt)
    * - DR18
@@ -162,5 +162,6 @@ Each finding below is kept with the test or run that now covers it.
      - CI took 31 minutes, and the 10 ms ramp alone ran 18 to 23 minutes at each corner.
      - serious
      - The slow-ramp row runs at tt in CI and at the other corners in a recorded make target, the
-       artefact bench leaves the ring out, and the gain sweep stops the first chain's ring.
+       artefact bench leaves the ring out, and the gain and supply fixtures end the first chain at
+       the transconductor, so only the driven core's ring runs.
      - CI wall time printed by ``.ci/run``

@@ -102,10 +102,22 @@ Carrier edges and the gain bench
   hysteresis of about 1 V and the following stages see a 30 ns edge. The same case gives 56
   clean edges with it.
 - **Linearity was mostly the bench's own resolution.** The first cut's 0.55 % at tt came from
-  edge times interpolated on the fast carrier at the default reltol, which scatter by tens of
-  nanoseconds. Halving the time step moved the figure from 0.37 to 0.23 to 0.11 %, while the
-  ring node gave 0.05 % at every step. Fixed with reltol 1e-4 in the sweep and the frequency
-  fitted over every edge. Halving the time step now moves the figure by 0.0001 % of span.
+  edge times interpolated on the fast carrier, which scatter by tens of nanoseconds. Halving the
+  time step moved the figure from 0.37 to 0.23 to 0.11 %, while the last ring node, whose edges
+  are slow, gave 0.05 % at every step. Fixed by fitting the frequency over every edge of the ring
+  node, and the gain, supply, start-up and noise benches all time the carrier there. The carrier
+  itself is still recorded for its shortest period.
+  At tt on the extracted core, halving the time step to 25 ns moves the linearity from 0.451 to
+  0.453 % of span.
+- **The sweep's cost.** A tighter reltol of 1e-4 on the carrier also resolved the linearity, but
+  doubled the run, and switching the first chain's bias off to stop its ring left the operating
+  point unsolved once the core's bias line had its filter. The gain and supply fixtures now end
+  the first chain at the transconductor, whose control current runs into a fixed voltage, so only
+  the driven core has a running ring.
+- **Start-up read as unsettled at 1036 us** with reltol 3e-3 on the carrier, because the carrier's
+  period-by-period figure scattered by 1 to 2 %. Timing it on the ring node fixed the figure, but
+  the looser reltol did not shorten the 10 ms ramp (20 minutes at tt either way), so the default
+  came back.
 
 Transconductor and ring
 -----------------------
