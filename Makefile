@@ -122,7 +122,7 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf $(BUILD)/layout/$* $@
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \

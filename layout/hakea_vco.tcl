@@ -42,21 +42,8 @@ set right_lane_vdd 444.6
 set right_lane_vss 445.5
 
 # HELPERS
-# Every coordinate below is given to Magic in internal units of 5 nm.
-snap internal
-proc u {value} { return [expr {int(round($value * 200))}] }
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc via {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
-proc via1 {x y} { via via1 $x $y 0.16 }
-proc via2 {x y} { via via2 $x $y 0.2 }
-proc via3 {x y} { via via3 $x $y 0.2 }
-proc m2v {x y1 y2} { rect metal2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 }
-proc m3h {y x1 x2} { rect metal3 [expr {min($x1,$x2)-0.2}] [expr {$y-0.2}] [expr {max($x1,$x2)+0.2}] [expr {$y+0.2}] }
 proc track {index} { return [expr {$::track0 + $index}] }
 proc feed {net} { return [dict get $::feed_y $net] }
 
@@ -84,15 +71,6 @@ proc device {name gen x y args} {
     set dy [expr {[u $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
     move to [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
     select clear
-}
-
-# Unit geometry of a generated transistor with its ring
-proc sd_x {l} { return [expr {$l / 2.0 + 0.145}] }
-proc gate_y {type w} { return [expr {$w / 2.0 + ($type eq "p" ? 0.205 : 0.16) + 0.115}] }
-proc rail_y {type w} { return [expr {-($w / 2.0) - ($type eq "p" ? 0.83 : 0.785)}] }
-proc pitch {l} { return [expr {$l + 1.43}] }
-proc generator {type lvt} {
-    return sky130_fd_pr__[expr {$type eq "p" ? "pfet" : "nfet"}]_01v8[expr {$lvt ? "_lvt" : ""}]
 }
 
 # MIRROR ROW

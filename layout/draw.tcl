@@ -1,0 +1,25 @@
+# Drawing helpers shared by the layout scripts. Every coordinate is given in um and handed to
+# Magic in internal units of 5 nm.
+snap internal
+proc u {value} { return [expr {int(round($value * 200))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc via {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+proc via1 {x y} { via via1 $x $y 0.16 }
+proc via2 {x y} { via via2 $x $y 0.2 }
+proc via3 {x y} { via via3 $x $y 0.2 }
+proc m2v {x y1 y2} { rect metal2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 }
+proc m3h {y x1 x2} { rect metal3 [expr {min($x1,$x2)-0.2}] [expr {$y-0.2}] [expr {max($x1,$x2)+0.2}] [expr {$y+0.2}] }
+
+# Unit geometry of a generated transistor with its ring
+proc sd_x {l} { return [expr {$l / 2.0 + 0.145}] }
+proc gate_y {type w} { return [expr {$w / 2.0 + ($type eq "p" ? 0.205 : 0.16) + 0.115}] }
+proc rail_y {type w} { return [expr {-($w / 2.0) - ($type eq "p" ? 0.83 : 0.785)}] }
+proc pitch {l} { return [expr {$l + 1.43}] }
+proc generator {type lvt} {
+    return sky130_fd_pr__[expr {$type eq "p" ? "pfet" : "nfet"}]_01v8[expr {$lvt ? "_lvt" : ""}]
+}
