@@ -55,11 +55,13 @@ while k < 4
   alter vcp dc = $&p
   alter vcn dc = $&n
   alter vdd dc = $&s
-  tran 50n 100u
+  tran 50n 110u
   wrdata carrier_{$&k}.txt v(carrier2)
   let level = s / 2
-  meas tran period trig v(xcore2.xvco.n3) val=$&level rise=5 targ v(xcore2.xvco.n3) val=$&level rise=25
-  let carrier_hz[k] = 20 / period
+  * A failed measure keeps the value it had, so a missing period reads as -1 and voids the figure.
+  let period = -1
+  meas tran period trig v(xcore2.xvco.n3) val=$&level rise=3 targ v(xcore2.xvco.n3) val=$&level rise=18
+  let carrier_hz[k] = 15 / period
   destroy all
   let k = k + 1
 end
@@ -76,7 +78,11 @@ let input_mv_per_v = 1000 * mag(total) / conversion
 let lna_diff_mv_per_v = 1000 * mag(diff_term) / conversion
 let lna_cm_mv_per_v = 1000 * mag(cm_term) / conversion
 let core_mv_per_v = 1000 * abs(slope_supply) / conversion
-print input_mv_per_v lna_diff_mv_per_v lna_cm_mv_per_v core_mv_per_v
 print slope_diff slope_cm slope_supply
+if vecmin(carrier_hz) > 0
+  print input_mv_per_v lna_diff_mv_per_v lna_cm_mv_per_v core_mv_per_v
+else
+  echo "supply: a carrier period was not measured, so no figure is given"
+end
 .endc
 .end

@@ -128,8 +128,9 @@ Each finding below is kept with the test or run that now covers it.
        is now a Schmitt trigger limited at both ends. The sweep fits the frequency over every
        edge of the last ring node, whose slow edges give exact crossing times. Every bench that
        measures periods prints ``period_ratio_min`` from the carrier.
-     - own rows ``carrier_edges_mismatch``, ``linearity_mismatch``, ``conversion_gain_mismatch``
-       and ``carrier_rest_mismatch`` (ten samples at tt)
+     - own rows ``carrier_edges_mismatch`` (open: the Schmitt output chatters in two of ten
+       samples), ``linearity_mismatch``, ``conversion_gain_mismatch`` and
+       ``carrier_rest_mismatch`` (ten samples at tt)
    * - DR18
      - A 20 mV step at the electrodes kept the LNA outside 10 mV of rest for 49 s, because the
        electrode hold (21 s) was far slower than the LNA's high-pass, whose corner spread 17
@@ -164,4 +165,5 @@ Each finding below is kept with the test or run that now covers it.
      - The slow-ramp row runs at tt in CI and at the other corners in a recorded make target, the
        artefact bench leaves the ring out, and the gain and supply fixtures end the first chain at
        the transconductor, so only the driven core's ring runs.
-     - CI wall time printed by ``.ci/run``
+     - CI wall time printed by ``.ci/run`` (open: over 50 minutes with the extracted ring, see
+       ``signoff/pending``)

@@ -101,6 +101,16 @@ Carrier edges and the gain bench
   with a Schmitt trigger as the first stage, limited at both ends, so the slow edge meets
   hysteresis of about 1 V and the following stages see a 30 ns edge. The same case gives 56
   clean edges with it.
+- **The Schmitt restorer chatters in two of ten mismatch samples** (still open). At tt, samples 3
+  and 10 of the gain bench show 4 to 25 extra carrier edges in each ring period, while the ring
+  node stays clean, and the shortest carrier period reads 0.20 and 0.31 of the median. The
+  nominal corners and the four crossings are clean. The likely path is the same kick as above,
+  now from the first unlimited inverter back onto the Schmitt output, which only 0.125 uA
+  drives. ``carrier_edges_mismatch`` stays open in ``signoff/pending``.
+- **The supply bench lost its last period.** Shortening its transients to 100 us left too little
+  record for 25 ring edges in some mismatch samples, and the failed measure kept its previous
+  value, so the supply slope read up to 1.8e6 mV/V. Fixed by timing 15 periods in 110 us, and a
+  period that is not measured now voids the figure.
 - **Linearity was mostly the bench's own resolution.** The first cut's 0.55 % at tt came from
   edge times interpolated on the fast carrier, which scatter by tens of nanoseconds. Halving the
   time step moved the figure from 0.37 to 0.23 to 0.11 %, while the last ring node, whose edges
@@ -142,6 +152,12 @@ Transconductor and ring
 
 LNA bias and input hold
 -----------------------
+
+- **One supply sample at ss_cold lost the LNA's gain** (still open). In mismatch sample 9 the
+  operating point puts the NMOS input gates at 0.61 V against outputs at 0.86 V and the PMOS gates
+  0.25 V below their bias line, so the LNA's 50 Hz gain reads 0.014 and the supply figure 52 149
+  mV/V. The other 29 samples give 4.8 to 7.6 mV/V. It came with the new replica and input hold,
+  and whether the pseudo-resistors or the operating point are at fault is not known yet.
 
 - **An LVT replica made the high-pass spread worse,** 0.04 to 6 Hz. At ff_hot the narrow LVT
   threshold is 0.26 V, the replica diodes sat at 5 mV across them and the loop stopped working.

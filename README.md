@@ -20,43 +20,66 @@ instead of exponential in it and in threshold.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet). The table is from `signoff run signoff/hakea.toml` in CI (`.ci/run` on a
-clean clone of commit a40bf42, which ended in SIGNOFF OPEN). The rows are those of the
-specification, followed by the project's own rows. Everything not met or not built is listed in
-`signoff/pending`.
+The core (`hakea_gm`, `hakea_vco`) is drawn, and every chain bench below simulates its
+capacitance-only extraction with the other cells as schematics (transistors with junction areas
+and estimated wire loads). The noise rows are `.noise` estimates. Unless the last column says
+otherwise, a figure comes from `.ci/run` on a clean clone of commit da9785b, which was stopped
+after 52 minutes with the slow-ramp start-up and the noise bench still running, so that run
+gave no verdict. The later commits change the supply bench's period window, the time limits of
+three benches and documents. Everything not met or not built is listed in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| input_noise | at most 5 uVrms | 3.288 | 3.133 | 3.459 | met |
-| carrier_rest | 150 to 450 kHz | 241.9 | 231.0 | 257.2 | met on the schematic, layout not drawn |
-| conversion_gain | 10 to 40 Hz/uV | 20.41 | 18.10 | 23.47 | met |
-| linearity | at most 2 % | 0.546 | 0.301 | 0.300 | met |
-| highpass_corner | at most 2 Hz | 0.104 | 0.024 | 0.393 | met |
+| input_noise | at most 5 uVrms | 3.290 | 3.135 | 3.475 | schematic, `.noise` |
+| carrier_rest | 150 to 450 kHz | 243.0 | 238.7 | 252.0 | extracted core |
+| conversion_gain | 10 to 40 Hz/uV | 21.05 | 18.69 | 22.83 | extracted core |
+| linearity | at most 2 % | 0.451 | 0.135 | 0.519 | extracted core |
+| highpass_corner | at most 2 Hz | 1.32 | 1.20 | 1.65 | schematic LNA and hold |
 | testmode_gain | at most 4 % | | | | not built (pending) |
-| supply_sensitivity, 10 samples | at most 30 mV/V | 3.44 to 5.97 | 4.24 to 7.06 | 3.17 to 7.57 | met |
-| normal_power | at most 45 uW | 33.82 | | | met |
-| chain_function | 10 to 40 Hz/uV | 20.41 | 18.04 | 23.65 | met |
-| selftest_function | 10 to 40 Hz/uV | 20.93 | 18.41 * | 24.19 * | met at tt |
-| lna_stability | at least 45 deg | 90.7 | 90.8 | 92.4 | met |
-| cmfb_stability | at least 45 deg | 64.6 | 53.2 | 69.9 | met |
-| startup | at most 1000 us | 7.7 | 3.3 | 6.6 | met |
+| supply_sensitivity, 10 samples | at most 30 mV/V | 5.94 to 6.66 | 6.53 to 7.60, and 52 149 in sample 9 | 4.77 to 5.71 | extracted core, `signoff sim` of the bench as committed, missed at ss_cold (pending) |
+| normal_power | at most 45 uW | 35.39 | | | extracted core |
+| chain_function | 10 to 40 Hz/uV | 20.85 | 18.67 | 22.82 | extracted core |
+| selftest_function | 10 to 40 Hz/uV | 21.55 | | | extracted core and RTL |
+| lna_stability | at least 45 deg | 90.7 | 90.7 | 91.9 | schematic |
+| cmfb_stability | at least 45 deg | 71.0 | 66.0 | 72.2 | schematic |
+| startup | at most 1000 us | 9.4 | 18.2 | 6.7 | extracted core |
 | model_agreement | at most 5 % | | | | not built (pending) |
 | sequencer_bench, _reset, _setup, _hold, _routing | | | | | not built (pending) |
-| input_noise_stretch | at most 3.5 uVrms | 3.288 | 3.133 | 3.459 | met (stretch) |
+| input_noise_stretch | at most 3.5 uVrms | 3.290 | 3.135 | 3.475 | met (stretch) |
 | spike_f1 | at least 0.9 | | | | not built (stretch) |
-| startup_slow_ramp (own) | at most 1000 us | 1500 | 0 | 1500 | missed at tt and ff_hot (pending) |
-| startup_late_ibias (own) | at most 1000 us | 78.3 | 88.2 | 70.8 | met |
-| startup_with_mismatch (own), 3 samples | at most 1000 us | 7.6 to 8.7 | | | met |
-| selftest_step_symmetry (own) | at most 5 % | 0.027 | | | met |
+| chain_noise (own) | at most 5 uVrms | 3.43 | 3.28 | 3.65 | extracted core, `.noise` estimate, `signoff sim` of the bench as in 99eb0b4 |
+| artefact_recovery (own) | at most 10 s | 1.78 | 3.64 | 1.13 | schematic mux and LNA, no ring |
+| startup_slow_ramp (own) | at most 1000 us | 0 | 0 * | 0 * | tt: extracted core, `signoff sim` at reltol 3e-3 |
+| startup_late_ibias (own) | at most 1000 us | 90.9 | 102.7 | 83.6 | extracted core |
+| startup_with_mismatch (own), 3 samples | at most 1000 us | 10.6 to 12.9 | | | extracted core |
+| selftest_step_symmetry (own) | at most 5 % | 0.119 | | | extracted core and RTL |
+| conversion_gain_mismatch (own), 10 samples | 10 to 40 Hz/uV | 20.23 to 21.86 | | | extracted core |
+| carrier_rest_mismatch (own), 10 samples | 150 to 450 kHz | 226.1 to 266.5 | | | extracted core |
+| linearity_mismatch (own), 10 samples | at most 2 % | 0.395 to 0.466 | | | extracted core |
+| carrier_edges_mismatch (own), 10 samples | at least 0.8 | 0.20 to 0.991 | | | extracted core, missed in samples 3 and 10 (pending) |
+| vco_carrier (`hakea_vco`) | 150 to 450 kHz | 238.4 | 243.4 | 238.7 | extracted cell, 0.8 uA control, `signoff run` |
+| gm_slope (`hakea_gm`) | 0.50 to 0.80 nA/mV | 0.626 | 0.572 | 0.699 | extracted cell, `signoff run` |
 
-\* from `make selftest-corners` (`runs/selftest_corners.txt`), outside CI.
+\* from the start-up bench's runs on the schematic core with the default reltol, before the
+core was drawn. The ss_cold and ff_hot runs of `make startup-corners` on the drawn core timed
+out at 30 minutes on a fully loaded machine, as `runs/startup_slow_corners.txt` records. The
+bench now has 60 minutes.
 
-A start-up figure of 1500 us means that the outputs had not settled by the end of the record. Other
-runs outside CI: the gain bench at ff, 1.7 V and 50 C gives a high-pass corner of 0.42 Hz
-(`runs/gain_ff_1v7_50c.txt`), and the 22 ms transient with 50 Hz ripple gives 4.43 mV/V at tt
-without mismatch, inside the 3.44 to 5.97 mV/V that the supply bench composes over its ten samples
-(`runs/supply_transient.txt`).
+Both drawn cells end in SIGNOFF PASS in their own configurations: zero DRC errors in KLayout's
+deck and Magic, an LVS match and the extraction (`hakea_vco` 34 958 um2, `hakea_gm` 43 712 um2).
+The planted layout fault (the ring's NMOS reference bar tied to VDD) is caught by LVS. The
+layouts are in `doc/hakea_vco_layout.png` and `doc/hakea_gm_layout.png`.
+
+The whole-chain noise was 9.6 uVrms at tt (10.1 at ss_cold, 9.2 at ff_hot) in the first cut.
+It now splits at tt into the LNA 3.30, the transconductor 0.72, the ring 0.64 (its references
+0.56) and IBIAS 0.02 uVrms. The ring's own jitter, from seeded sources sized by `.noise`, gives
+0.65 uVrms at tt on the schematic with the node capacitors at 20 um (`runs/ring_jitter.txt`,
+made before they shrank to 19 um).
+
+Every row holds at the four crossings (`runs/crossings.txt`): conversion gain 14.2 to 30.9 Hz/uV,
+carrier 205 to 294 kHz, linearity at most 0.57 %, high-pass corner at most 1.69 Hz (ff, 1.7 V,
+50 C), artefact recovery at most 4.2 s. The self-test corners and the 22 ms supply transient in
+`runs/` are still those of the first cut.
 
 ## Blocks
 
@@ -127,6 +150,14 @@ simulates their extraction.
   from one side instead of its balanced point.
 - The supply figure is composed from `.ac` of the LNA at 50 Hz and the core's static slopes from
   short transients, with ten mismatch samples at each corner.
+- Carrier frequencies are timed on the ring's last node (`xvco.n3`), whose slow edges give exact
+  crossing times at any step. The carrier itself is recorded for `period_ratio_min`, the shortest
+  period over the median, which shows a runt or a double edge.
+- The gain and supply fixtures end the first chain at the transconductor, whose control current
+  runs into a fixed voltage, so only the swept core's ring runs in their transients.
+- The chain's whole-input noise (`chain_noise`) finds the ring's own devices by their nets in the
+  simulated netlist, because the extraction renumbers them. The ring nets are labelled in the
+  layout for that reason.
 
 Design review findings and the failures met while building are kept in `doc/design_review.rst` and
 `doc/failures.rst`.
