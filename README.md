@@ -41,7 +41,7 @@ three benches and documents. Everything not met or not built is listed in `signo
 | supply_sensitivity, 10 samples | at most 30 mV/V | 5.94 to 6.66 | 6.53 to 7.60, and 52 149 in sample 9 | 4.77 to 5.71 | extracted core, `signoff sim` of the bench as committed, missed at ss_cold (pending) |
 | normal_power | at most 45 uW | 35.39 | | | extracted core |
 | chain_function | 10 to 40 Hz/uV | 20.85 | 18.67 | 22.82 | extracted core |
-| selftest_function | 10 to 40 Hz/uV | 21.55 | | | extracted core and RTL |
+| selftest_function | 10 to 40 Hz/uV | 21.55 | 19.17 | 23.49 | extracted core and RTL, ss_cold and ff_hot from `make selftest-corners` |
 | lna_stability | at least 45 deg | 90.7 | 90.7 | 91.9 | schematic |
 | cmfb_stability | at least 45 deg | 71.0 | 66.0 | 72.2 | schematic |
 | startup | at most 1000 us | 9.4 | 18.2 | 6.7 | extracted core |
@@ -54,7 +54,7 @@ three benches and documents. Everything not met or not built is listed in `signo
 | startup_slow_ramp (own) | at most 1000 us | 0 | 0 * | 0 * | tt: extracted core, `signoff sim` at reltol 3e-3 |
 | startup_late_ibias (own) | at most 1000 us | 90.9 | 102.7 | 83.6 | extracted core |
 | startup_with_mismatch (own), 3 samples | at most 1000 us | 10.6 to 12.9 | | | extracted core |
-| selftest_step_symmetry (own) | at most 5 % | 0.119 | | | extracted core and RTL |
+| selftest_step_symmetry (own) | at most 5 % | 0.119 | 0.095 | 0.052 | extracted core and RTL, ss_cold and ff_hot from `make selftest-corners` |
 | conversion_gain_mismatch (own), 10 samples | 10 to 40 Hz/uV | 20.23 to 21.86 | | | extracted core |
 | carrier_rest_mismatch (own), 10 samples | 150 to 450 kHz | 226.1 to 266.5 | | | extracted core |
 | linearity_mismatch (own), 10 samples | at most 2 % | 0.395 to 0.466 | | | extracted core |
@@ -80,8 +80,8 @@ made before they shrank to 19 um).
 
 Every row holds at the four crossings (`runs/crossings.txt`): conversion gain 14.2 to 30.9 Hz/uV,
 carrier 205 to 294 kHz, linearity at most 0.57 %, high-pass corner at most 1.69 Hz (ff, 1.7 V,
-50 C), artefact recovery at most 4.2 s. The self-test corners and the 22 ms supply transient in
-`runs/` are still those of the first cut.
+50 C), artefact recovery at most 4.2 s. The 22 ms supply transient in `runs/` is still the first
+cut's.
 
 ## Blocks
 
