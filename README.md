@@ -75,8 +75,7 @@ layouts are in `doc/hakea_vco_layout.png` and `doc/hakea_gm_layout.png`.
 The whole-chain noise was 9.6 uVrms at tt (10.1 at ss_cold, 9.2 at ff_hot) in the first cut.
 It now splits at tt into the LNA 3.30, the transconductor 0.72, the ring 0.64 (its references
 0.56) and IBIAS 0.02 uVrms. The ring's own jitter, from seeded sources sized by `.noise`, gives
-0.65 uVrms at tt on the schematic with the node capacitors at 20 um (`runs/ring_jitter.txt`,
-made before they shrank to 19 um).
+0.53 uVrms at tt on the schematic (`runs/ring_jitter.txt`).
 
 Every row holds at the four crossings (`runs/crossings.txt`): conversion gain 14.2 to 30.9 Hz/uV,
 carrier 205 to 294 kHz, linearity at most 0.57 %, high-pass corner at most 1.69 Hz (ff, 1.7 V,
