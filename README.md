@@ -51,7 +51,7 @@ three benches and documents. Everything not met or not built is listed in `signo
 | spike_f1 | at least 0.9 | | | | not built (stretch) |
 | chain_noise (own) | at most 5 uVrms | 3.43 | 3.28 | 3.65 | extracted core, `.noise` estimate, `signoff sim` of the bench as in 99eb0b4 |
 | artefact_recovery (own) | at most 10 s | 1.78 | 3.64 | 1.13 | schematic mux and LNA, no ring |
-| startup_slow_ramp (own) | at most 1000 us | 0 | 0 * | 0 * | tt: extracted core, `signoff sim` at reltol 3e-3 |
+| startup_slow_ramp (own) | at most 1000 us | 0 | 0 | 0 | extracted core, tt from a `signoff sim` at reltol 3e-3, ss_cold and ff_hot from `make startup-corners` |
 | startup_late_ibias (own) | at most 1000 us | 90.9 | 102.7 | 83.6 | extracted core |
 | startup_with_mismatch (own), 3 samples | at most 1000 us | 10.6 to 12.9 | | | extracted core |
 | selftest_step_symmetry (own) | at most 5 % | 0.119 | 0.095 | 0.052 | extracted core and RTL, ss_cold and ff_hot from `make selftest-corners` |
@@ -62,10 +62,8 @@ three benches and documents. Everything not met or not built is listed in `signo
 | vco_carrier (`hakea_vco`) | 150 to 450 kHz | 238.4 | 243.4 | 238.7 | extracted cell, 0.8 uA control, `signoff run` |
 | gm_slope (`hakea_gm`) | 0.50 to 0.80 nA/mV | 0.626 | 0.572 | 0.699 | extracted cell, `signoff run` |
 
-\* from the start-up bench's runs on the schematic core with the default reltol, before the
-core was drawn. The ss_cold and ff_hot runs of `make startup-corners` on the drawn core timed
-out at 30 minutes on a fully loaded machine, as `runs/startup_slow_corners.txt` records. The
-bench now has 60 minutes.
+The ss_cold and ff_hot runs of `make startup-corners` (`runs/startup_slow_corners.txt`) took 25
+and 40 minutes on a partly loaded machine, so the bench has 60 minutes.
 
 Both drawn cells end in SIGNOFF PASS in their own configurations: zero DRC errors in KLayout's
 deck and Magic, an LVS match and the extraction (`hakea_vco` 34 958 um2, `hakea_gm` 43 712 um2).
