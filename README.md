@@ -62,8 +62,8 @@ three benches and documents. Everything not met or not built is listed in `signo
 | vco_carrier (`hakea_vco`) | 150 to 450 kHz | 238.4 | 243.4 | 238.7 | extracted cell, 0.8 uA control, `signoff run` |
 | gm_slope (`hakea_gm`) | 0.50 to 0.80 nA/mV | 0.626 | 0.572 | 0.699 | extracted cell, `signoff run` |
 
-The ss_cold and ff_hot runs of `make startup-corners` (`runs/startup_slow_corners.txt`) took 25
-and 40 minutes on a partly loaded machine, so the bench has 60 minutes.
+The ss_cold and ff_hot runs of `make startup-corners` (`runs/startup_slow_corners.txt`) took under 26
+and about 41 minutes on a partly loaded machine, so the bench has 60 minutes.
 
 Both drawn cells end in SIGNOFF PASS in their own configurations: zero DRC errors in KLayout's
 deck and Magic, an LVS match and the extraction (`hakea_vco` 34 958 um2, `hakea_gm` 43 712 um2).
