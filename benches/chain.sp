@@ -17,7 +17,9 @@ Aclk [clk_a] [clk] stopped_clock
 
 .control
 save tissue xdut.outp xdut.outn
-tran 100n 2.5m
+* The tissue node follows each carrier edge through 2 kOhm and the 5 pF output capacitor in about
+* 10 ns. Longer steps would step over an edge and scatter the demodulated periods.
+tran 20n 2.5m
 wrdata tissue.txt v(tissue)
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
 meas tran lna_cm_v avg lna_cm from=0.5m to=2.5m

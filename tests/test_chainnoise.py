@@ -5,16 +5,7 @@ import unittest
 
 import numpy
 
-from meas import chainnoise, jitter
-
-
-def square(lengths, step=5e-9):
-    """A 0 to 1.8 V square wave whose periods have the given lengths."""
-    edges = numpy.concatenate([[0.0], numpy.cumsum(lengths)])
-    time = numpy.arange(0, edges[-1], step)
-    cycle = numpy.searchsorted(edges, time, side="right") - 1
-    phase = (time - edges[cycle]) / numpy.diff(edges)[cycle]
-    return time, 1.8 * (phase < 0.5)
+from meas import chainnoise
 
 
 def write_raw(path, vectors):
@@ -195,64 +186,6 @@ class ChainNoiseTest(unittest.TestCase):
             with open(os.path.join(folder, "nbr_noise.raw"), "w") as handle:
                 handle.write("No. Variables: 3\nVariables:\n\t0\tv(inoise_total)\tvoltage\n")
             self.assertEqual(chainnoise.main([folder]), 1)
-
-
-class PeriodsTest(unittest.TestCase):
-    def test_known_frequency(self):
-        time, voltage = square(numpy.full(60, 1 / 240e3))
-        _, lengths = jitter.periods(time, voltage)
-        frequency, ratio = jitter.summary(lengths)
-        self.assertAlmostEqual(frequency / 240e3, 1, delta=1e-4)
-        self.assertAlmostEqual(ratio, 1, delta=1e-3)
-
-    def test_runt_period(self):
-        # One period of 70 ns between two halves of a normal one.
-        lengths = numpy.full(40, 4e-6)
-        lengths = numpy.concatenate([lengths[:20], [3.93e-6, 0.07e-6], lengths[20:]])
-        _, found = jitter.periods(*square(lengths, step=2e-9))
-        _, ratio = jitter.summary(found)
-        self.assertAlmostEqual(ratio, 0.07 / 4, delta=2e-3)
-
-    def test_band_noise_of_a_tone(self):
-        # A 1 kHz frequency tone of 100 Hz amplitude is 70.7 Hz rms inside 300 Hz to 6 kHz,
-        # and nothing outside it.
-        count = 2400
-        lengths = numpy.empty(count)
-        start = 0.0
-        for index in range(count):
-            lengths[index] = 1 / (240e3 + 100 * numpy.sin(2 * numpy.pi * 1e3 * start))
-            start += lengths[index]
-        self.assertAlmostEqual(jitter.band_noise_hz(lengths, 300, 6e3), 100 / math.sqrt(2), delta=2)
-        self.assertLess(jitter.band_noise_hz(lengths, 2e3, 6e3), 5)
-
-    def test_short_record_for_the_band_fails(self):
-        with self.assertRaises(jitter.PeriodError):
-            jitter.band_noise_hz(numpy.full(100, 1 / 240e3), 300, 6e3)
-
-    def test_command_line_with_conversion(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "carrier.txt")
-            numpy.savetxt(path, numpy.column_stack(square(numpy.full(900, 1 / 240e3), step=4e-8)))
-            conversion = os.path.join(folder, "conversion.txt")
-            with open(conversion, "w") as handle:
-                handle.write("20\n")
-            self.assertEqual(jitter.main([path, "--band", "300", "6000", "--conversion", conversion]), 0)
-
-    def test_falling_or_garbled_conversion_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            conversion = os.path.join(folder, "conversion.txt")
-            for text in ("-20\n", "gain\n", ""):
-                with open(conversion, "w") as handle:
-                    handle.write(text)
-                with self.assertRaises(jitter.PeriodError):
-                    jitter.read_conversion(conversion)
-
-    def test_flat_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "carrier.txt")
-            time = numpy.arange(0, 1e-4, 1e-8)
-            numpy.savetxt(path, numpy.column_stack([time, numpy.zeros_like(time)]))
-            self.assertEqual(jitter.main([path]), 1)
 
 
 if __name__ == "__main__":

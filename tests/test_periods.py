@@ -1,3 +1,4 @@
+import math
 import os
 import tempfile
 import unittest
@@ -15,6 +16,19 @@ def square(frequency_hz, duration, step=1e-8, runt_at=None, runt_s=70e-9):
         start = numpy.ceil(runt_at * frequency_hz) / frequency_hz + 0.75 / frequency_hz
         voltage[(time >= start) & (time < start + runt_s)] = 1.8
     return time, voltage
+
+
+def edges_of(lengths):
+    return numpy.concatenate([[0.0], numpy.cumsum(lengths)])
+
+
+def square_of(lengths, step=4e-8):
+    """A 0 to 1.8 V square wave whose periods have the given lengths."""
+    edges = edges_of(lengths)
+    time = numpy.arange(0, edges[-1], step)
+    cycle = numpy.searchsorted(edges, time, side="right") - 1
+    phase = (time - edges[cycle]) / numpy.diff(edges)[cycle]
+    return time, 1.8 * (phase < 0.5)
 
 
 def write(path, time, voltage):
@@ -52,6 +66,55 @@ class PeriodsTest(unittest.TestCase):
 
     def test_missing_file_fails(self):
         self.assertEqual(periods.main(["/nonexistent/carrier.txt"]), 1)
+
+
+class BandNoiseTest(unittest.TestCase):
+    def test_band_noise_of_a_tone(self):
+        # A 1 kHz frequency tone of 100 Hz amplitude is 70.7 Hz rms inside 300 Hz to 6 kHz,
+        # and nothing outside it.
+        lengths = numpy.empty(2400)
+        start = 0.0
+        for index in range(len(lengths)):
+            lengths[index] = 1 / (240e3 + 100 * numpy.sin(2 * numpy.pi * 1e3 * start))
+            start += lengths[index]
+        edges = edges_of(lengths)
+        self.assertAlmostEqual(periods.band_noise_hz(edges, 300, 6e3), 100 / math.sqrt(2), delta=2)
+        self.assertLess(periods.band_noise_hz(edges, 2e3, 6e3), 5)
+
+    def test_short_record_for_the_band_fails(self):
+        with self.assertRaises(periods.PeriodError):
+            periods.band_noise_hz(edges_of(numpy.full(100, 1 / 240e3)), 300, 6e3)
+
+    def test_start_leaves_out_the_first_periods(self):
+        lengths = numpy.concatenate([numpy.full(20, 1 / 120e3), numpy.full(60, 1 / 240e3)])
+        time, voltage = square_of(lengths, step=5e-9)
+        edges = periods.carrier_edges(time, voltage, start=20 / 120e3 + 1e-7)
+        self.assertAlmostEqual(periods.fitted_frequency(edges) / 240e3, 1, delta=1e-3)
+
+    def test_command_line_with_conversion(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "carrier.txt")
+            write(path, *square_of(numpy.full(900, 1 / 240e3)))
+            conversion = os.path.join(folder, "conversion.txt")
+            with open(conversion, "w") as handle:
+                handle.write("20\n")
+            self.assertEqual(periods.main([path, "--skip", "0", "--band", "300", "6000", "--conversion", conversion]), 0)
+
+    def test_falling_or_garbled_conversion_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            conversion = os.path.join(folder, "conversion.txt")
+            for text in ("-20\n", "gain\n", ""):
+                with open(conversion, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(periods.PeriodError):
+                    periods.read_conversion(conversion)
+
+    def test_flat_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "carrier.txt")
+            time = numpy.arange(0, 1e-4, 1e-8)
+            write(path, time, numpy.zeros_like(time))
+            self.assertEqual(periods.main([path]), 1)
 
 
 class SweepTest(unittest.TestCase):
