@@ -197,3 +197,17 @@ Layout
   on stderr, so the 40 um capacitor of ``hakea_gm`` was drawn 30 um square. Fixed by passing
   ``wmax 40 lmax 40``.
 - **Vias under the MIM and too close to a gate riser** (capm.8, via2.4, m2.2) were moved.
+
+Run time
+--------
+
+- **CI ran 43 minutes with the drawn core.** The sequencer's ``d_cosim`` device makes ngspice cut
+  ``trtol`` from 7 to 1 for the whole circuit, and the extracted ring's finger devices add to every
+  time point. The chain took 756 s at tt, the self-test over 20 minutes and the 10 ms ramp up to
+  36 minutes on a loaded machine. Fixed by ``set xtrtol=7`` and the KLU solver for every bench:
+  the chain at 253 s, the ramp at 656 s and the self-test at 841 s on a loaded machine, with the
+  self-test's gain at 21.53 against 21.55 Hz/uV and the start-up rows unchanged.
+- **The chain then stepped over the carrier edges.** At the looser ``trtol`` the simulator took
+  100 ns steps across the tissue node's 10 ns edges, with trapezoidal ringing, and the demodulated
+  periods scattered (``period_ratio_min`` 0.943, gain 20.70 Hz/uV). Fixed by a 20 ns step in the
+  chain bench, which gives 20.945 Hz/uV against 20.953 at 10 ns and takes 495 s.
