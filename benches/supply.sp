@@ -6,6 +6,13 @@ VDD vdd 0 dc {vdd} ac 0
 
 .control
 save outp outn carrier2 xcore2.xvco.n3 vdd
+
+* DRIVEN CORE OFF FOR THE OPERATING POINT AND AC RUNS
+* Its reference stays off until the static slopes, so the free-running ring is kept out of the
+* DC solution that the AC runs use. With the ring in it, one ss_cold sample failed gmin and source
+* stepping, and ngspice fell back to a 10 us transient operating point that left the LNA's
+* teraohm nodes far from their DC values.
+alter ibias2 dc = 0
 op
 let outp_op = v(outp)
 let outn_op = v(outn)
@@ -36,6 +43,7 @@ let vs = @vdd[dc]
 let delta_in = 0.02
 let delta_supply = 0.05
 let carrier_hz = vector(4)
+alter ibias2 dc = 1u
 let k = 0
 while k < 4
   let p = vp
