@@ -5,6 +5,12 @@ VDD vdd 0 {vdd}
 
 .control
 save outp outn carrier2 xcore2.xvco.n3
+
+* DRIVEN CORE OFF FOR THE OPERATING POINT AND AC RUN
+* With the free-running ring in the DC solution, gmin and source stepping fail in most runs and
+* ngspice falls back to a 10 us transient operating point, which is no DC solution for the LNA's
+* teraohm nodes (LNA gain 0.08 in tt sample 9). The ring's reference comes back for the sweep.
+alter ibias2 dc = 0
 op
 let lna_cm_v = (v(outp) + v(outn)) / 2
 print lna_cm_v
@@ -32,6 +38,7 @@ setplot const
 let lna_gain = ac1.lna_gain_1k
 let cm = op1.lna_cm_v
 let points = 7
+alter ibias2 dc = 1u
 let k = 0
 echo -n "" > sweep.txt
 while k < points

@@ -153,12 +153,22 @@ Transconductor and ring
 LNA bias and input hold
 -----------------------
 
-- **One supply sample at ss_cold lost the LNA's gain** (still open). In mismatch sample 9 the
-  operating point puts the NMOS input gates at 0.61 V against outputs at 0.86 V and the PMOS gates
-  0.25 V below their bias line, so the LNA's 50 Hz gain reads 0.014 and the supply figure 52 149
-  mV/V. The other 29 samples give 4.8 to 7.6 mV/V. It came with the new replica and input hold,
-  and whether the pseudo-resistors or the operating point are at fault is not known yet.
-
+- **One supply sample at ss_cold lost the LNA's gain.** In mismatch sample 9 ngspice failed
+  direct Newton, gmin stepping and source stepping on the whole supply deck and fell back to its
+  10 us transient operating point, which is no DC solution. Currents at the replica stacks, the
+  25-unit replica diode and the hold were off by nanoamperes, the LNA's teraohm nodes were left
+  10 us into power-up, and the 50 Hz gain read 0.014 (52 149 mV/V). The same sample converges to
+  the normal state without the second core, from any nodeset, with KLU, and at the end of an 8 s
+  power-up transient, so the circuit has no second stable state. Fixed in the supply and gain
+  benches by keeping the driven core's reference off for the operating point and AC runs, which
+  keeps its free-running ring out of the DC problem. The gain bench had the same fallback in tt
+  sample 9 (LNA gain 0.08 with KLU, 47 without). The 30 supply samples then give 4.9 to 7.4
+  mV/V. Nearly every sample still needs true gmin stepping to converge.
+- **The PMOS input gates settle slowly after power-up at ss_cold.** The 300 us settle pulse ends
+  before they reach VBP (sample 1: 0.509 and 0.533 V against 0.557 V), and they recover with a
+  time constant near 1000 s. The outputs still settle within the start-up rows' tolerance, so no
+  row sees it, and it stays here as an open observation from the power-up transients of that
+  investigation.
 - **An LVT replica made the high-pass spread worse,** 0.04 to 6 Hz. At ff_hot the narrow LVT
   threshold is 0.26 V, the replica diodes sat at 5 mV across them and the loop stopped working.
   Fixed by going back to standard-threshold devices.
