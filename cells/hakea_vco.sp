@@ -54,24 +54,25 @@ XRN3d B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; with the wiring of the drawn ring, 240 kHz at tt
 
 * RESTORER
-* A Schmitt trigger with both ends limited to 0.125 uA. Each side can only pull against the
-* other once the other's stack has dropped below the limit, so the input must come within
-* about a threshold of the far rail before the output flips (1.3 V rising, 0.3 V falling at tt).
-* That hysteresis gives one transition on a slow or uneven ring edge, and the limits keep the
-* crowbar current of the slow edge at 0.125 uA.
-XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA pull-up limit
+* A limited inverter with a limited keeper from R2. The keeper adds half of the limit current to
+* whichever side holds R1, so R1 falls only once the PMOS input carries less than the other half
+* (N3 at 0.75 to 1.15 V over the corners) and rises only once the NMOS input does (0.4 to 0.55 V).
+* Both ends sit well inside the ring's swing, and because the thresholds come from ratios of one
+* mirror they hold under mismatch. On the flip the keeper changes sides, which doubles the net
+* current into R1, so the kick from R2 cannot turn it back.
+XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers, 0.25 uA pull-up limit
+XMKL1 KP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, keeper at half the limit
 XMRL0 RB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA into the NMOS limit diode
 XMRD RB RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger
-XMRL2 RN1 RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA pull-down limit
-XMSP1 SP N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
-XMSP2 R1 N3 SP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
-XMSN2 R1 N3 SN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
-XMSN1 SN N3 RN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
-XMFP SP R1 RN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; feedback, drains into the limit so no path bypasses it
-XMFN SN R1 RP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; feedback, drains into the limit so no path bypasses it
+XMRL2 RN1 RB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers, 0.25 uA pull-down limit
+XMKL2 KN RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, keeper at half the limit
+XMSP R1 N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3, not lvt to keep its threshold 0.65 V below the ring top at ff_hot
+XMSN R1 N3 RN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
+XMKP R1 R2 KP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the limit sets the current
+XMKN R1 R2 KN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the limit sets the current
 
 * OUTPUT STAGES
-* R1 moves in about 30 ns, so these stages draw only a short crowbar pulse.
+* R1 moves in about 50 ns, so these stages draw only a short crowbar pulse.
 XMRP2 R2 R1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRN2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRP3 R3 R2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum

@@ -6,12 +6,12 @@ set bias_p_row   {D C R C C R C D}      ;# XMC (C) and XMCR (R), gate ICTL
 set bias_n_row   {D M M D}              ;# XMNR, gate NBR
 set stage_p_row  {D P P P P D}          ;# XMPk, gate ICTL
 set stage_n_row  {D N N N N N N N N D}  ;# XMNk, gate NBR
-set ib_row       {D B B L K D}          ;# XMB (B), XMRL0 (L), XMRL1 (K), gate IB
-set rb_row       {D E F D}              ;# XMRD (E), XMRL2 (F), gate RB
+set ib_row       {D B B L K K J D}      ;# XMB (B), XMRL0 (L), XMRL1 (K), XMKL1 (J), gate IB
+set rb_row       {D E F F G D}          ;# XMRD (E), XMRL2 (F), XMKL2 (G), gate RB
 set switch_w 1
 set switch_l 0.35
-set schmitt_w 0.42
-set schmitt_l 0.5
+set input_w 0.42
+set input_l 0.5
 set inv_w 0.42
 set inv_l 0.15
 set out_p_w 1
@@ -36,8 +36,8 @@ set bias_x 10
 set stage_x {79.5 176.8 274.1}
 set restorer_x 371.35
 set mim_x 225
-set right_x 471
-set vss_x 476.5
+set right_x 487
+set vss_x 492.5
 set right_lane_vdd 444.6
 set right_lane_vss 445.5
 
@@ -247,26 +247,23 @@ m3h [track 0] 1.0 [expr {[lindex $stage_x end] + [lindex $p_centres 1]}]
 m3h [track 1] [expr {[lindex $bias_p [lsearch $bias_p_row R]] + [sd_x $mirror_l]}] [expr {[lindex $stage_x end] + [lindex $n_centres 1]}]
 m3h [track 4] [expr {[lindex $stage_x 0] + $mj_dx}] [expr {[lindex $stage_x 1] + $mi_gx}]
 m3h [track 5] [expr {$mim_x - 2}] [expr {[lindex $stage_x 2] + $mi_gx}]
-m3h [track 6] [expr {[lindex $stage_x 0] + $mj_gx}] [expr {$restorer_x + 90}]
+m3h [track 6] [expr {[lindex $stage_x 0] + $mj_gx}] $restorer_x
 rect metal3 [expr {[lindex $stage_x 1] + 10}] [expr {[track 1]-0.2}] [expr {[lindex $stage_x 1] + 11}] [expr {[track 1]+0.2}]
 label NBR FreeSans 0.1 0 0 0 c metal3
 
 # RESTORER
-# Track use here: 0 RP1, 1 RN1, 2 IB, 3 RB, 4 SP, 5 SN, 6 N3, 7 R1, 8 R2, 9 R3, 10 OUT
+# Track use here: 0 RP1, 1 RN1, 2 IB, 3 RB, 4 KP, 5 KN, 6 N3, 7 R1, 8 R2, 9 R3, 10 OUT
 set ib_c [mirror_row XI p 1 $restorer_x $ib_row]
 set rb_x [expr {[lindex $ib_c end] + $mirror_l / 2.0 + 0.8 + 2.0}]
 set rb_c [mirror_row XD n 0 $rb_x $rb_row]
-foreach role $ib_row c $ib_c {
-    switch $role {
-        B { row_drain $c [track 2]; row_source_rail p $c }
-        L { row_drain $c [track 3]; row_source_rail p $c }
-        K { row_drain $c [track 0]; row_source_rail p $c }
-    }
-}
-foreach role $rb_row c $rb_c {
-    switch $role {
-        E { row_drain $c [track 3]; row_source_rail n $c }
-        F { row_drain $c [track 1]; row_source_rail n $c }
+set restorer_span {}
+foreach {row type centres} [list $ib_row p $ib_c $rb_row n $rb_c] {
+    foreach role $row c $centres {
+        set index [dict get {B 2 L 3 K 0 J 4 E 3 F 1 G 5 D -1} $role]
+        if {$index < 0} continue
+        row_drain $c [track $index]
+        row_source_rail $type $c
+        dict lappend restorer_span R$index [expr {$c + [sd_x $mirror_l]}]
     }
 }
 row_gate p [lindex $ib_c 1] [track 2]
@@ -274,30 +271,27 @@ row_gate n [lindex $rb_c 1] [track 3]
 row_tie p [lindex $ib_c 0] [feed VDD]
 row_tie n [lindex $rb_c 0] [feed VSS]
 
-# Schmitt trigger and output stages: name, type, width, length, source, drain, gate (track or rail)
+# Inputs, keeper and output stages: name, type, width, length, source, drain, gate (track or rail)
 set small_n {
-    XMSN2 n schmitt R5 R7 R6
-    XMSN1 n schmitt R1 R5 R6
-    XMFN  n schmitt R0 R5 R7
+    XMSN  n input R1 R7 R6
+    XMKN  n inv R5 R7 R8
     XMRN2 n inv rail R8 R7
     XMRN3 n inv rail R9 R8
     XMRN4 n out rail R10 R9
 }
 set small_p {
-    XMSP1 p schmitt R0 R4 R6
-    XMSP2 p schmitt R4 R7 R6
-    XMFP  p schmitt R1 R4 R7
+    XMSP  p input R0 R7 R6
+    XMKP  p inv R4 R7 R8
     XMRP2 p inv rail R8 R7
     XMRP3 p inv rail R9 R8
     XMRP4 p out rail R10 R9
 }
 set small_x [expr {[lindex $rb_c end] + $mirror_l / 2.0 + 0.8 + 2.2}]
-set restorer_span {}
 foreach {list rail_from} [list $small_n [expr {[lindex $rb_c end]}] $small_p 0] {
     set first $small_x
     foreach {name type size s d g} $list {
         switch $size {
-            schmitt { set w $schmitt_w; set l $schmitt_l }
+            input { set w $input_w; set l $input_l }
             inv { set w $inv_w; set l $inv_l }
             out { set w [expr {$type eq "p" ? $out_p_w : $out_n_w}]; set l $inv_l }
         }
@@ -325,13 +319,10 @@ foreach {list rail_from} [list $small_n [expr {[lindex $rb_c end]}] $small_p 0] 
     }
     set small_x [expr {$small_x + 1.3}]
 }
-dict lappend restorer_span R0 [expr {[lindex $ib_c 4] + [sd_x $mirror_l]}]
-dict lappend restorer_span R1 [expr {[lindex $rb_c 2] + [sd_x $mirror_l]}]
 dict lappend restorer_span R2 [lindex $ib_c 1] $right_x
-dict lappend restorer_span R3 [expr {[lindex $ib_c 3] + [sd_x $mirror_l]}] [expr {[lindex $rb_c 1] + [sd_x $mirror_l]}]
+dict lappend restorer_span R6 $restorer_x
 dict lappend restorer_span R10 $right_x
 foreach net [dict keys $restorer_span] {
-    if {$net eq "R6"} continue
     set xs [lsort -real [dict get $restorer_span $net]]
     m3h [track [string range $net 1 end]] [lindex $xs 0] [lindex $xs end]
 }
