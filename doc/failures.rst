@@ -101,12 +101,16 @@ Carrier edges and the gain bench
   with a Schmitt trigger as the first stage, limited at both ends, so the slow edge meets
   hysteresis of about 1 V and the following stages see a 30 ns edge. The same case gives 56
   clean edges with it.
-- **The Schmitt restorer chatters in two of ten mismatch samples** (still open). At tt, samples 3
-  and 10 of the gain bench show 4 to 25 extra carrier edges in each ring period, while the ring
-  node stays clean, and the shortest carrier period reads 0.20 and 0.31 of the median. The
-  nominal corners and the four crossings are clean. The likely path is the same kick as above,
-  now from the first unlimited inverter back onto the Schmitt output, which only 0.125 uA
-  drives. ``carrier_edges_mismatch`` stays open in ``signoff/pending``.
+- **The Schmitt restorer failed in two of ten mismatch samples.** At tt, samples 3 and 10 of the
+  gain bench showed extra carrier edges while the ring node stayed clean, and the shortest carrier
+  period read 0.20 and 0.31 of the median. We first took it for the kick above, now onto the
+  Schmitt output. The cause was the hysteresis itself: the feedback devices worked in weak
+  inversion against the 0.125 uA limits, so the rising threshold sat within about 0.1 V of the
+  ring's top, and under mismatch the ring edge no longer crossed it cleanly. Fixed with a limited
+  inverter (0.25 uA at each end) and a keeper from R2 limited to half of that, so the thresholds
+  come from ratios of one mirror (N3 at 0.75 to 1.15 V falling and 0.4 to 0.55 V rising over the
+  corners) and the keeper doubles the net current into R1 once it flips. The ten samples at tt
+  then read 0.977 to 0.984.
 - **The supply bench lost its last period.** Shortening its transients to 100 us left too little
   record for 25 ring edges in some mismatch samples, and the failed measure kept its previous
   value, so the supply slope read up to 1.8e6 mV/V. Fixed by timing 15 periods in 110 us, and a
