@@ -23,3 +23,26 @@ proc pitch {l} { return [expr {$l + 1.43}] }
 proc generator {type lvt} {
     return sky130_fd_pr__[expr {$type eq "p" ? "pfet" : "nfet"}]_01v8[expr {$lvt ? "_lvt" : ""}]
 }
+
+# Generated device centred on (x, y)
+proc device {name gen x y args} {
+    select clear
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    set bbox [select bbox]
+    set dx [expr {[u $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set dy [expr {[u $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
+    move to [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
+    select clear
+}
+
+# Port pad on metal1 and metal2, labelled on metal1
+proc pad {name x y} {
+    rect metal2 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+    via1 $x $y
+    via2 $x $y
+    rect metal1 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+    label $name FreeSans 0.1 0 0 0 c metal1
+    port make
+}

@@ -105,18 +105,6 @@ proc tap {net x y} {
     dict lappend ::span $net $x
 }
 
-proc device {name gen x y args} {
-    select clear
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    select cell $name
-    set bbox [select bbox]
-    set dx [expr {[u $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
-    set dy [expr {[u $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
-    move to [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
-    select clear
-}
-
 # FINGER ROW
 # Single fingers with shared rings, source left, drain right, each pin on its own riser.
 # Dummies have gate, source and drain tied to the ring, and the end dummies tie the ring to
@@ -304,19 +292,14 @@ dict lappend span VSS $vss_x
 
 # PORTS
 # Metal1 pads on the line ends, in the schematic's port order
-proc pad {name x y} {
-    rect metal2 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    via1 $x $y
-    via2 $x $y
-    rect metal1 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    label $name FreeSans 0.1 0 0 0 c metal1
-    port make
+proc port_pad {name x y} {
+    pad $name $x $y
     dict lappend ::span $name $x
 }
-pad VDD [dict get $lane_left VDD] [net_y VDD]
-pad VSS [dict get $lane_left VSS] [net_y VSS]
+port_pad VDD [dict get $lane_left VDD] [net_y VDD]
+port_pad VSS [dict get $lane_left VSS] [net_y VSS]
 foreach net {INP INN IB SETTLEB ICTL} {
-    pad $net $pad_x [net_y $net]
+    port_pad $net $pad_x [net_y $net]
 }
 
 # Metal3 lines over their taps

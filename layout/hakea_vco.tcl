@@ -61,18 +61,6 @@ proc drop {x y yto} {
     via1 $x $yto
 }
 
-proc device {name gen x y args} {
-    select clear
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args viagb 100
-    select cell $name
-    set bbox [select bbox]
-    set dx [expr {[u $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
-    set dy [expr {[u $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
-    move to [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
-    select clear
-}
-
 # MIRROR ROW
 # Fingers of one width and length in a row, rings shared. Returns the finger centres.
 # Dummies have gate, source and drain tied to the ring.
@@ -86,7 +74,7 @@ proc mirror_row {prefix type lvt x0 pattern} {
     set index 0
     foreach role $pattern {
         set c [expr {$x0 + $l / 2.0 + 0.8 + $index * [pitch $l]}]
-        device ${prefix}$index [generator $type $lvt] $c 0 w $w l $l nf 1
+        device ${prefix}$index [generator $type $lvt] $c 0 w $w l $l nf 1 viagb 100
         if {$role eq "D"} {
             rect metal1 [expr {$c-$sx-0.115}] [expr {-$gy-0.115}] [expr {$c+$sx+0.115}] [expr {-$gy+0.115}]
             rect metal1 [expr {$c-$sx-0.115}] [expr {-$gy}] [expr {$c-$sx+0.115}] 0
@@ -116,7 +104,7 @@ proc row_tie {type c yfeed} { riser $c [rail_y $type $::mirror_w] $yfeed }
 # Source comes out to the left on metal1, the gate to the right. Returns the three pins.
 proc small {name type lvt w l x} {
     set y [expr {$w / 2.0 - 1.0}]
-    device $name [generator $type $lvt] $x $y w $w l $l nf 1
+    device $name [generator $type $lvt] $x $y w $w l $l nf 1 viagb 100
     set sx [sd_x $l]
     set gy [expr {$y + [gate_y $type $w]}]
     set gx [expr {$x + $l / 2.0 + 1.15}]
@@ -420,15 +408,6 @@ via2 $vss_x [feed VSS]
 
 # PORTS
 # Metal1 pads on the track ends, in the schematic's port order
-proc pad {name x y} {
-    rect metal1 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    rect metal2 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    via1 $x $y
-    via2 $x $y
-    rect metal1 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    label $name FreeSans 0.1 0 0 0 c metal1
-    port make
-}
 pad VDD $right_x [feed VDD]
 pad VSS $vss_x [feed VSS]
 pad ICTL 1.0 [track 0]
