@@ -96,7 +96,7 @@ crossings: build
 	{ signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 2>&1 \
 		|| echo "crossings exited with $$?"; } | tee runs/crossings.txt
 
-# The slow-ramp start-up row runs at tt in CI, because one run takes most of the CI budget.
+# The slow-ramp start-up row runs at tt in CI, because one run takes half of its wall time.
 startup-corners: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml startup_slow --corner ss_cold,ff_hot 2>&1 \

@@ -124,12 +124,13 @@ Each finding below is kept with the test or run that now covers it.
        gain bench's own resolution set most of its linearity figure.
      - serious
      - The runt came from the second stage of the restorer: its pull-up was limited to 0.125 uA,
-       and the fast third stage kicked it back through its gate-drain capacitance. The restorer
-       is now a Schmitt trigger limited at both ends. The sweep fits the frequency over every
+       and the fast third stage kicked it back through its gate-drain capacitance. A limited
+       Schmitt trigger then failed in two of ten mismatch samples, whose rising threshold sat
+       near the ring's top. The restorer is now a limited inverter with a keeper from the next
+       stage at half its limit, so both thresholds lie well inside the ring's swing. The sweep fits the frequency over every
        edge of the last ring node, whose slow edges give exact crossing times. Every bench that
        measures periods prints ``period_ratio_min`` from the carrier.
-     - own rows ``carrier_edges_mismatch`` (open: the Schmitt output chatters in two of ten
-       samples), ``linearity_mismatch``, ``conversion_gain_mismatch`` and
+     - own rows ``carrier_edges_mismatch`` (0.977 to 0.984), ``linearity_mismatch``, ``conversion_gain_mismatch`` and
        ``carrier_rest_mismatch`` (ten samples at tt)
    * - DR18
      - A 20 mV step at the electrodes kept the LNA outside 10 mV of rest for 49 s, because the
@@ -164,6 +165,9 @@ Each finding below is kept with the test or run that now covers it.
      - serious
      - The slow-ramp row runs at tt in CI and at the other corners in a recorded make target, the
        artefact bench leaves the ring out, and the gain and supply fixtures end the first chain at
-       the transconductor, so only the driven core's ring runs.
-     - CI wall time printed by ``.ci/run`` (open: over 50 minutes with the extracted ring, see
-       ``signoff/pending``)
+       the transconductor, so only the driven core's ring runs. With the extracted ring CI still
+       took 43 minutes, most of it because ngspice cuts ``trtol`` to 1 beside the sequencer's
+       ``d_cosim`` device. Every bench now keeps the default ``trtol`` and solves with KLU, and
+       the chain bench sets a 20 ns step so that it does not step over the tissue's edges.
+     - CI wall time printed by ``.ci/run``: 1187 s on a clean clone of 4f82124, longest run
+       the self-test at 768 s
