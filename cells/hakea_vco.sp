@@ -54,25 +54,27 @@ XRN3d B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 W=19 L=19 ; with the wiring of the drawn ring, 240 kHz at tt
 
 * RESTORER
-* A limited inverter with a limited keeper from R2. The keeper adds half of the limit current to
-* whichever side holds R1, so R1 falls only once the PMOS input carries less than the other half
-* (N3 at 0.75 to 1.15 V over the corners) and rises only once the NMOS input does (0.4 to 0.55 V).
-* Both ends sit well inside the ring's swing, and because the thresholds come from ratios of one
-* mirror they hold under mismatch. On the flip the keeper changes sides, which doubles the net
-* current into R1, so the kick from R2 cannot turn it back.
+* A limited inverter with a limited keeper from R2. The keeper adds half the limit current to
+* whichever side holds R1, so R1 leaves the high side only once the PMOS input carries less than
+* the other half, and the low side only once the NMOS input does. On the drawn cell R1 crosses
+* mid-supply at N3 of 0.86 to 1.32 V on a rising ring edge and 0.27 to 0.37 V on a falling one,
+* over the three corners with mismatch, while N3 swings from at most 0.06 V to at least 1.58 V.
+* Both thresholds are ratios of one mirror, so mismatch moves them little. On the flip the keeper
+* changes sides, which doubles the net current into R1, so the kick from R2 cannot turn it back.
 XMRL1 RP1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers, 0.25 uA pull-up limit
 XMKL1 KP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, keeper at half the limit
 XMRL0 RB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, 0.125 uA into the NMOS limit diode
 XMRD RB RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger
 XMRL2 RN1 RB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; two fingers, 0.25 uA pull-down limit
 XMKL2 KN RB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one finger, keeper at half the limit
-XMSP R1 N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3, not lvt to keep its threshold 0.65 V below the ring top at ff_hot
+XMSP R1 N3 RP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3; regular Vt keeps the flip 0.45 V below the ring top at ff_hot, lvt left 0.1 V
 XMSN R1 N3 RN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, light load on N3
 XMKP R1 R2 KP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the limit sets the current
 XMKN R1 R2 KN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the limit sets the current
 
 * OUTPUT STAGES
-* R1 moves in about 50 ns, so these stages draw only a short crowbar pulse.
+* R1 snaps through the inverter threshold in about 40 ns once the keeper changes sides, so these
+* stages draw only a short crowbar pulse.
 XMRP2 R2 R1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRN2 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XMRP3 R3 R2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
