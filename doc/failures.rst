@@ -101,16 +101,22 @@ Carrier edges and the gain bench
   with a Schmitt trigger as the first stage, limited at both ends, so the slow edge meets
   hysteresis of about 1 V and the following stages see a 30 ns edge. The same case gives 56
   clean edges with it.
-- **The Schmitt restorer failed in two of ten mismatch samples.** At tt, samples 3 and 10 of the
-  gain bench showed extra carrier edges while the ring node stayed clean, and the shortest carrier
-  period read 0.20 and 0.31 of the median. We first took it for the kick above, now onto the
-  Schmitt output. The cause was the hysteresis itself: the feedback devices worked in weak
-  inversion against the 0.125 uA limits, so the rising threshold sat within about 0.1 V of the
-  ring's top, and under mismatch the ring edge no longer crossed it cleanly. Fixed with a limited
-  inverter (0.25 uA at each end) and a keeper from R2 limited to half of that, so the thresholds
-  come from ratios of one mirror (N3 at 0.75 to 1.15 V falling and 0.4 to 0.55 V rising over the
-  corners) and the keeper doubles the net current into R1 once it flips. The ten samples at tt
-  then read 0.977 to 0.984.
+- **The Schmitt restorer stuck at one rail in two of ten mismatch samples.** At tt, samples 3
+  and 10 of the gain bench read 0.20 and 0.31 for the shortest carrier period over the median.
+  We first took it for chatter from the kick above, now onto the Schmitt output. The output was
+  in fact flat for the whole record while N3 ran normally, and the period measure counted the
+  microvolt noise on it as 4 to 25 extra edges a period. The Schmitt's feedback NMOS and input
+  NMOS shared one node and the same 0.125 uA sink, both in weak inversion, so the feedback device
+  followed R1 and the rising threshold sat within about 0.1 V of the ring's top (1.59 V against
+  1.69 V in sample 3), and above it in sample 10. Fixed with a limited inverter (0.25 uA at each
+  end) and a keeper from R2 limited to half of that. On the drawn cell R1 now crosses mid-supply
+  at N3 of 0.86 to 1.32 V rising and 0.27 to 0.37 V falling over the three corners with
+  mismatch, and the ten samples at tt read 0.977 to 0.984. The gain bench's sweep now also
+  rejects a carrier record that swings less than 0.85 V, so a stuck output fails instead of
+  reading as edges.
+- **An LVT input put the restorer's threshold back near the rail.** With ``pfet_01v8_lvt`` as the
+  new PMOS input, R1 fell at N3 of 1.61 to 1.71 V against a top of 1.81 V at ff_hot. A regular
+  threshold device of the same size keeps the flip at least 0.45 V below the top there.
 - **The supply bench lost its last period.** Shortening its transients to 100 us left too little
   record for 25 ring edges in some mismatch samples, and the failed measure kept its previous
   value, so the supply slope read up to 1.8e6 mV/V. Fixed by timing 15 periods in 110 us, and a

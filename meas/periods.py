@@ -13,8 +13,12 @@ class PeriodError(ValueError):
     pass
 
 
-def carrier_edges(time, voltage, skip=0, start=0.0):
-    """Rising crossings of the carrier's mid-level after start, less the first skip of them."""
+def carrier_edges(time, voltage, skip=0, start=0.0, min_swing=0.0):
+    """Rising crossings of the carrier's mid-level after start, less the first skip of them.
+
+    min_swing in volts rejects an output stuck at a rail, whose noise would otherwise read as
+    edges.
+    """
     keep = time >= start
     time, voltage = time[keep], voltage[keep]
     if len(time) < 2:
@@ -22,6 +26,8 @@ def carrier_edges(time, voltage, skip=0, start=0.0):
     low, high = numpy.percentile(voltage, [5, 95])
     if not high > low:
         raise PeriodError("the carrier has no swing")
+    if high - low < min_swing:
+        raise PeriodError(f"the carrier swings {high - low:.3g} V, less than {min_swing:g} V")
     edges = rising_crossings(time, voltage, (low + high) / 2)[skip:]
     if len(edges) < 4:
         raise PeriodError(f"{len(edges)} carrier edges after the first {skip}, at least 4 are needed")

@@ -32,6 +32,10 @@ def read_index(path):
     return points
 
 
+# Half of the lowest supply; the carrier runs rail to rail.
+CARRIER_SWING = 0.85
+
+
 def measure(points, skip):
     """Inputs, ring frequencies and the carrier's worst period ratio over every point.
 
@@ -43,7 +47,7 @@ def measure(points, skip):
         time, (carrier, ring) = read_wrdata(record, columns=2)
         inputs.append(value)
         frequencies.append(fitted_frequency(carrier_edges(time, ring, skip)))
-        ratios.append(period_ratio_min(carrier_edges(time, carrier, skip)))
+        ratios.append(period_ratio_min(carrier_edges(time, carrier, skip, min_swing=CARRIER_SWING)))
     return numpy.array(inputs), numpy.array(frequencies), min(ratios)
 
 

@@ -155,6 +155,17 @@ class SweepTest(unittest.TestCase):
             self.assertAlmostEqual(frequencies[4] / 260e3, 1, delta=1e-4)
             self.assertLess(ratio, 0.6)
 
+    def test_carrier_stuck_at_a_rail_fails(self):
+        # Microvolt noise on a stuck output crosses its own mid-level many times.
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.sweep(folder, numpy.full(3, 240e3))
+            time, _, _, ring = numpy.loadtxt(os.path.join(folder, "carrier_1.txt"), unpack=True)
+            noise = 1e-6 * numpy.random.default_rng(1).standard_normal(len(time))
+            numpy.savetxt(os.path.join(folder, "carrier_1.txt"), numpy.column_stack([time, noise, time, ring]))
+            with self.assertRaises(periods.PeriodError):
+                sweep.measure(sweep.read_index(path), skip=5)
+            self.assertEqual(sweep.main([path]), 1)
+
     def test_one_record_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "sweep.txt")
