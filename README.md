@@ -72,13 +72,15 @@ layouts are in `doc/hakea_vco_layout.png` and `doc/hakea_gm_layout.png`.
 
 The whole-chain noise was 9.6 uVrms at tt (10.1 at ss_cold, 9.2 at ff_hot) in the first cut.
 It now splits at tt into the LNA 3.30, the transconductor 0.72, the ring 0.64 (its references
-0.56) and IBIAS 0.02 uVrms. The ring's own jitter, from seeded sources sized by `.noise`, gives
-0.53 uVrms at tt on the schematic (`runs/ring_jitter.txt`).
+0.56) and IBIAS 0.02 uVrms. The ring's own jitter, from seeded sources sized by `.noise`, gave
+0.53 uVrms at tt on the schematic with the previous restorer (`runs/ring_jitter.txt` at commit
+ca8db1a). Its rerun with the present restorer did not finish within the bench's 30 minutes on a
+loaded machine (`runs/ring_jitter.txt`), and the bench now has 60.
 
 Every row holds at the four crossings (`runs/crossings.txt`, run on 4f82124): conversion gain
 14.1 to 31.2 Hz/uV, carrier 205 to 294 kHz, linearity at most 0.57 %, high-pass corner at most
 1.69 Hz (ff, 1.7 V, 50 C), artefact recovery at most 4.2 s. The 22 ms supply transient in
-`runs/` is still the first cut's, and `runs/ring_jitter.txt` predates the present restorer.
+`runs/` is still the first cut's.
 
 ## Blocks
 
