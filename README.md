@@ -28,7 +28,9 @@ and estimated wire loads). The noise rows are `.noise` estimates. Unless the las
 otherwise, a figure comes from `.ci/run` on a clean clone of commit 4f82124 with an empty HOME,
 which ended in SIGNOFF OPEN for `hakea` (every built row met) and SIGNOFF PASS for `hakea_gm` and
 `hakea_vco`, in 1187 s on 8 cores. Its longest runs were the self-test (768 s), the slow ramp
-(590 s) and the chain (407 to 453 s). Everything not built is listed in `signoff/pending`.
+(590 s) and the chain (407 to 453 s). A second clean-clone run of ab13029 gave the same figures
+in 1419 s, with `make ring-jitter` running beside it (self-test 879 s). Everything not built is
+listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
