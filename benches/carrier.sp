@@ -7,14 +7,12 @@ VDD vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 1g
 
-* TEST MODE WITH THE CLOCK STOPPED
-* With TEST high the sequencer holds the mux in SHORT until the clock runs.
+* TEST MODE WITH CLK OPEN
+* With TEST high the sequencer holds the mux in SHORT until the clock runs, and the pad's pull-down
+* holds CLK low.
 Vtest test 0 {vdd}
 Vvtest vtest_s 0 0
 Rvtest vtest_s vtest 50
-Vclk clk_a 0 0
-Aclk [clk_a] [clk] stopped_clock
-.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
 
 * Start the ring from one side instead of its balanced operating point.
 .ic v(xdut.xcore.xvco.n1)=0

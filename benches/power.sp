@@ -7,10 +7,7 @@ VDD vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 1g
 
-* CLOCK STOPPED
-Vclk clk_a 0 0
-Aclk [clk_a] [clk] stopped_clock
-.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+* CLK, RSTN, TEST AND VTEST OPEN, AS IN THE IMPLANT
 
 * Start the ring from one side instead of its balanced operating point.
 .ic v(xdut.xcore.xvco.n1)=0

@@ -9,10 +9,8 @@ VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Ibias vdd ibias dc 1u pwl(0 0 {ibias_on+1n} 0 {ibias_on+1u} 1u)
 Rbias vdd ibias 1g
 
-* CLOCK STOPPED
-Vclk clk_a 0 0
-Aclk [clk_a] [clk] stopped_clock
-.model stopped_clock adc_bridge in_low=0.5 in_high=0.5
+* CLK OPEN
+* The pad's pull-down holds it low, as in the implant.
 
 .control
 * The carrier's periods are read on the last ring node, whose slow edges give exact crossing

@@ -24,6 +24,13 @@ Cw_sel1 sel1 VSS 10f
 * WIRE LOAD
 Cw_sel0 sel0 VSS 10f
 
+* CLK PAD PULL-DOWN
+* CLK stays an event-driven node, because analog clock edges made the selftest 3.5 times slower.
+* The pad's weak pull-down is therefore a resistive-strength zero on that node, which a tester clock
+* overrides and which holds an open pad low in the implant.
+Aclk_pull CLK hakea_clk_pull
+.model hakea_clk_pull d_pulldown
+
 * SEQUENCER
 * The logic runs in d_cosim. Its analog inputs enter through bridges at half the supply, and its
 * outputs drive the mux select inverters and the pads through bridges with 1 ns edges.
