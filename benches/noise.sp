@@ -48,5 +48,22 @@ noise v(outp,outn) VSIG dec 40 300 6k
 setplot noise2
 let input_uvrms = inoise_total * 1e6
 print input_uvrms
+
+* GAIN AGAINST ELECTRODE CAPACITANCE
+* The datasheet's curve. The last point, 1 F, stands for an ideal source.
+setplot const
+compose electrode_f values 100p 220p 470p 1n 2.2n 4.7n 10n 1
+let k = 0
+echo -n "" > electrode.txt
+while k < length(electrode_f)
+  let c_el = electrode_f[k]
+  alter cep c = $&c_el
+  alter cen c = $&c_el
+  ac lin 1 1k 1k
+  let gain_el = mag(v(outp) - v(outn))
+  echo "$&c_el $&gain_el" >> electrode.txt
+  destroy
+  let k = k + 1
+end
 .endc
 .end
