@@ -129,3 +129,27 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		$(CURDIR)/$< > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@! grep -A3 '^Error' $(BUILD)/layout/$*/magic.log || { rm -f $@; echo "FAIL: $< stopped"; exit 1; }
 	@test -f $@ || { tail -n 30 $(BUILD)/layout/$*/magic.log; echo "FAIL: no $@"; exit 1; }
+
+# DATASHEET
+# The curves need matplotlib, which only the datasheet uses, so it lives in a venv of its own.
+# The results table is written from the values of the last signoff run of each configuration.
+DOC_VENV := $(BUILD)/venv-doc
+DATASHEET_RUN := $(BUILD)/signoff/datasheet
+RESULTS_RUN ?= make test in this checkout
+
+.PHONY: datasheet-plots datasheet-results
+
+$(DOC_VENV)/.done: doc/requirements.txt
+	python3 -m venv $(DOC_VENV)
+	$(DOC_VENV)/bin/pip install -q -r doc/requirements.txt
+	touch $@
+
+datasheet-plots: build $(DOC_VENV)/.done
+	signoff sim signoff/hakea.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --out $(DATASHEET_RUN)
+	signoff sim signoff/hakea.toml noise --corner tt --out $(DATASHEET_RUN)-noise
+	$(DOC_VENV)/bin/python doc/plots.py $(foreach corner,$(CORNERS),$(corner)=$(DATASHEET_RUN)/spec/model/$(corner)/params.json) \
+		--electrode $(DATASHEET_RUN)-noise/spec/noise/tt/electrode.txt --out doc
+
+datasheet-results:
+	python3 doc/results.py "$(RESULTS_RUN)" $(foreach config,$(CONFIGS),$(config)=$(BUILD)/signoff/$(basename $(notdir $(config)))/spec/values.csv) \
+		--out doc/results.rst

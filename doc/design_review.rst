@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, from the specification and the plan alone, by
 working concrete cases through it by hand. Nothing was simulated in the review. A second reading
 of the plan added R13 to R15. The first cut was then reviewed from its netlists and from cases
-rerun on it, which added DR16 to DR22 (DR20, the electrode capacitance, goes with the datasheet).
+rerun on it, which added DR16 to DR22.
 Each finding below is kept with the test or run that now covers it.
 
 .. list-table::
@@ -151,6 +151,16 @@ Each finding below is kept with the test or run that now covers it.
        and the replica loads VREF with gates only. At ss_cold, 1.7 V ``XMnb`` has 0.127 V across it
        against a saturation voltage of 0.079 V.
      - ``make crossings`` (``runs/crossings.txt``) and the high-pass spread of DR18
+   * - DR20
+     - The two 10 pF input capacitors of each LNA input load the electrode. In the first cut the
+       LNA gain was 97.9 from an ideal source, 96.2 behind 1 nF and 83.3 behind 100 pF, while the
+       self-test's step comes from the divider's low impedance.
+     - minor
+     - The factor K of the tester formula covers the 1 nF electrode of the specification, and
+       the datasheet gives the gain against electrode capacitance (now 98.2, 96.3 and 81.9 from
+       the noise bench at tt).
+     - ``testmode_gain`` at every corner, and the noise bench's record of gain against electrode
+       capacitance, drawn in the datasheet
    * - DR21
      - No fixed power-on delay serves both a 10 ms and a 20 us supply ramp.
      - serious

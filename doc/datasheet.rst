@@ -1,0 +1,193 @@
+hakea-probe datasheet
+=====================
+
+hakea-probe is a single-channel neural front end in SKY130 for the tip of an intravascular
+microcatheter. The signal between two electrodes is amplified by a capacitive-feedback LNA, turned
+into a current by a transconductor degenerated with ``res_high_po``, and that current starves a
+3-stage ring oscillator near 240 kHz. An inverter buffer drives the carrier through a 5 pF MIM
+capacitor into tissue, where a body-coupled receiver reads the signal as frequency. The macro
+draws about 35 uW at 1.8 V.
+
+Because the degeneration resistor, not a transistor in weak inversion, sets the current into the
+ring, the carrier is linear in the signal. Every mirror on the path of the rest current is
+degenerated as well, because that current is about 10 000 times the signal current of 1 uV.
+
+A self-test sequencer, clocked by the tester at 32 MHz, puts a 1 mV step of either sign on the
+LNA inputs and counts the carrier, so that each part's conversion gain is measured at wafer sort.
+The receiver normalises by that gain.
+
+::
+
+ ELP,ELN --> MUX --> LNA --> GM (res_high_po) --> VCO (3 stages) --> TX buffer --> 5 pF --> TX
+ VTEST --> 1000:1 divider --^                                   |
+                    SEL[1:0] <-- SEQUENCER <-- carrier <--------+   (CLK, RSTN, TEST in; SDO, DONE out)
+ IBIAS --> mirror bank and power-on reset --> every block
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V. VSS is also the tissue return and the input reference.
+   * - ELP, ELN
+     - in
+     - Electrodes, held at VSS inside the macro by series NMOS biased from a current.
+   * - TX
+     - out
+     - Tissue side of the 5 pF coupling capacitor.
+   * - IBIAS
+     - in
+     - 1 uA reference current sunk into the macro.
+   * - VTEST
+     - in
+     - Forced to 1.000 V by the tester in test mode. Open in the implant.
+   * - CLK
+     - in
+     - 32 MHz tester clock, weak pull-down. Open in the implant.
+   * - RSTN
+     - in
+     - Reset of the sequencer and settle of the LNA, active low, weak pull-up. Open in the implant.
+   * - TEST
+     - in
+     - Test-mode request, weak pull-down. Open in the implant.
+   * - SDO, DONE
+     - out
+     - Serial counts and end of sequence, low while TEST is low.
+
+In the implant only VDD, VSS, ELP, ELN, TX and IBIAS are bonded. The pulls on the open pads hold
+normal mode, and the power-on reset alone settles the chain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 1.7 to 1.9 V
+     -
+   * - Temperature
+     - 20 to 50 C
+     -
+   * - IBIAS
+     - 1 uA, sunk
+     - see below for its noise
+   * - Electrode
+     - 20 kOhm in series with 1 nF, each side
+     - the gain depends on the capacitance, see below
+   * - Tissue load
+     - 1 nF in series with 2 kOhm from TX to VSS, 10 MOhm across the 1 nF
+     -
+   * - Test mode
+     - VTEST 1.000 V, CLK 32 MHz, TEST high
+     - wafer sort only
+
+IBIAS sets every current in the macro, and the conversion gain follows it. Its noise reaches the
+input mostly through the transconductor's bias line, which is low-passed on chip. The chain noise
+bench gives 0.023 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt, so
+a reference with up to 20 pA/sqrt(Hz) of white noise between 300 Hz and 6 kHz adds under 1 uVrms.
+
+Results
+-------
+
+.. include:: results.rst
+
+Main curves
+-----------
+
+The curves below come from ``make datasheet-plots``, which runs the model bench at tt, ss_cold and
+ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``.
+
+.. image:: carrier_curve.png
+   :alt: carrier frequency against the LNA input, at three corners
+
+.. image:: lna_gain.png
+   :alt: LNA gain against frequency behind the electrode, at three corners
+
+.. image:: input_noise.png
+   :alt: input-referred noise density of the whole chain, at three corners
+
+.. image:: electrode_gain.png
+   :alt: LNA gain at 1 kHz against electrode capacitance, at tt
+
+The drawn core is shown in ``hakea_gm_layout.png`` and ``hakea_vco_layout.png``.
+
+.. image:: hakea_gm_layout.png
+   :alt: layout of hakea_gm
+
+.. image:: hakea_vco_layout.png
+   :alt: layout of hakea_vco
+
+Gain and electrode capacitance
+------------------------------
+
+The two 10 pF input capacitors of each LNA input form a divider with the electrode's own
+capacitance, so the gain depends on the electrode. The noise bench at tt gives the LNA gain at
+1 kHz as 98.2 from an ideal source, 96.3 behind 1 nF and 81.9 behind 100 pF. The conversion gain
+scales in the same ratio. Every gain figure in this datasheet assumes the 1 nF electrode of the
+specification, and so does the factor K of the tester formula.
+
+Normal operation
+----------------
+
+The power-on reset holds the LNA's settle switches closed and the sequencer in reset until the
+supply has stopped rising and a short delay from a share of IBIAS has passed. The release comes
+150 to 190 us after the end of a 10 ms ramp and 290 to 335 us after a 20 us ramp. The chain is
+then within 20 mV and 2% of its operating point (startup rows).
+
+RSTN low does the same as the power-on reset: it closes the settle switches, which tie each LNA
+input gate to its output or bias line, and resets the sequencer. A tester can use it to settle the
+chain at any time. In the implant RSTN is open and its pull-up keeps it high.
+
+After an artefact of 20 mV at the electrodes the LNA outputs return within 10 mV of rest in
+1.9 s at tt, 3.7 s at ss_cold and 1.1 s at ff_hot (``artefact_recovery``). The electrodes' hold
+and the LNA's high-pass corner, below 2 Hz at every corner, set that time.
+
+Tester procedure
+----------------
+
+The tester measures the conversion gain from four counts that the sequencer shifts out. The
+steps are:
+
+#. Connect VDD and VSS, sink 1 uA from IBIAS, force VTEST to 1.000 V, and run CLK at 32 MHz.
+#. Raise TEST. Leave RSTN high, or pulse it low for at least one clock to restart the sequence.
+#. Wait for the power-on reset after power-up (at most 1 ms). The sequencer then holds the mux in
+   SHORT for 4 000 clocks, and alternates STEP_POS and STEP_NEG every 16 000 clocks for two step
+   periods (1 kHz). In each half-period it skips 4 000 clocks, waits for the next rising carrier
+   edge, and counts clocks until the 32nd rising edge after it.
+#. Read SDO. The four 16-bit counts N1 to N4 (STEP_POS, STEP_NEG, STEP_POS, STEP_NEG) come MSB
+   first, one bit each clock, launched on the rising edge of CLK. Sample SDO on the falling edge.
+   The 64 bits fill the 64 clocks before DONE rises, which is about 68 070 clocks (2.13 ms) after
+   the reset is released.
+#. Compute each carrier frequency as f = 32 x 32 MHz / N and the gain as
+
+   G = K (f1 - f2 + f3 - f4) / 2 / (2 x 0.999 mV)
+
+   with the factor K below.
+#. A count of 0xFFFF means that a half-period ended before the 32nd edge, a dead or slow carrier
+   (below about 85 kHz). The part fails.
+#. The part passes when G lies between 10 and 40 Hz/uV, the limits of the specification's
+   conversion gain.
+#. Lower TEST. The mux returns to the electrodes and SDO and DONE go low.
+
+The step of 0.999 mV is VTEST over the 1001:1 divider. The constants of the formula are kept in
+one file, which the SDO decoder of the benches reads too:
+
+.. literalinclude:: ../meas/tester.toml
+   :language: toml
+
+K removes the known difference between the step and the electrode path. The step reaches the LNA
+inputs from the divider's 1 kOhm, while a signal comes through the electrode's 1 nF, which loses
+about 2% against the input capacitors, and the counts read the settled step, while the swept
+gain is taken at 1 kHz. K is the same number for every part and every corner.
