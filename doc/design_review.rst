@@ -47,7 +47,8 @@ Each finding below is kept with the test or run that now covers it.
      - serious
      - TEST low forces ELECTRODE through the decode without a clock, every flop has an asynchronous
        reset, the power-on reset drives it, and the test pads have weak pulls.
-     - Icarus case ``tests/sequencer_test_mode_low_tb.sv`` in ``make test-rtl``
+     - case ``electrode_with_unknown_flops`` of the sequencer bench (``sequencer_bench`` row), and
+       the Icarus reset test (``sequencer_reset``)
    * - DR6
      - Input Cgd across the 50 fF Cf and an uncascoded open-loop gain give an LNA gain of 66 to 78,
        which puts the conversion gain near 9.8 Hz/uV at ss_cold.
