@@ -5,22 +5,44 @@ CLK, SDO and DONE nodes (the d_cosim side, before any dac_bridge).
 """
 
 import argparse
+import math
+import os
 import sys
+import tomllib
 
-# TESTER FORMULA
-GAIN_CORRECTION = 1.0            # K, the one fixed factor of the tester formula
-CLOCK_HZ = 32e6
-EDGES = 32
-STEP_V = 0.999e-3                # step amplitude at the LNA input, each sign
+TESTER_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tester.toml")
 
+# The frame is fixed by the sequencer, the formula's constants by the tester file.
 COUNTS = 4
 COUNT_BITS = 16
 FRAME_BITS = COUNTS * COUNT_BITS
-INVALID_COUNT = 0xFFFF
 
 
 class SdoError(ValueError):
     pass
+
+
+# TESTER CONSTANTS
+TESTER_KEYS = {"k": float, "clock_hz": float, "edges": int, "step_v": float, "invalid_count": int}
+
+
+def read_tester(path=TESTER_FILE):
+    """The constants of the tester formula, as the datasheet gives them."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SdoError(f"{path}: {error}") from None
+    problems = [f"no {name}" for name in TESTER_KEYS if name not in table]
+    problems += [f"unknown key {name}" for name in table if name not in TESTER_KEYS]
+    if problems:
+        raise SdoError(f"{path}: " + ", ".join(problems))
+    for name, kind in TESTER_KEYS.items():
+        value = table[name]
+        allowed = (int, float) if kind is float else int
+        if isinstance(value, bool) or not isinstance(value, allowed) or not (value > 0 and math.isfinite(value)):
+            raise SdoError(f"{path}: {name} = {value!r} is not a positive {kind.__name__}")
+    return {name: kind(table[name]) for name, kind in TESTER_KEYS.items()}
 
 
 # VCD READER
@@ -122,7 +144,7 @@ def read_vcd(text, names):
 
 
 # FRAME DECODE
-def _value_at(changes, time):
+def value_at(changes, time):
     value = None
     for change_time, change_value in changes:
         if change_time > time:
@@ -170,7 +192,7 @@ def decode_counts(changes):
 
     bits = []
     for time in samples:
-        value = _value_at(sdo, time)
+        value = value_at(sdo, time)
         if value not in ("0", "1"):
             raise SdoError(f"SDO is {value} at {time:.9g} s")
         bits.append(int(value))
@@ -184,14 +206,16 @@ def decode_counts(changes):
     return counts
 
 
-def gain_hz_per_uv(counts):
+def gain_hz_per_uv(counts, tester=None):
+    """The tester formula, K (f1 - f2 + f3 - f4) / 2 / (2 x step) with f = edges x clock / N."""
+    tester = tester or read_tester()
     if len(counts) != COUNTS:
         raise SdoError(f"{len(counts)} counts, expected {COUNTS}")
     for index, count in enumerate(counts, 1):
-        if count == INVALID_COUNT or count == 0:
+        if count == tester["invalid_count"] or count == 0:
             raise SdoError(f"count {index} is {count:#06x}, the carrier was missing or slow")
-    f1, f2, f3, f4 = (EDGES * CLOCK_HZ / count for count in counts)
-    gain_hz_per_v = GAIN_CORRECTION * (f1 - f2 + f3 - f4) / 2 / (2 * STEP_V)
+    f1, f2, f3, f4 = (tester["edges"] * tester["clock_hz"] / count for count in counts)
+    gain_hz_per_v = tester["k"] * (f1 - f2 + f3 - f4) / 2 / (2 * tester["step_v"])
     return gain_hz_per_v * 1e-6
 
 
@@ -208,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--clk", default="clk", help="name of the CLK node in the record")
     parser.add_argument("--sdo", default="sdo", help="name of the SDO node in the record")
     parser.add_argument("--done", default="done", help="name of the DONE node in the record")
+    parser.add_argument("--tester", default=TESTER_FILE, help="constants of the tester formula")
     arguments = parser.parse_args(argv)
 
     try:
@@ -219,7 +244,7 @@ def main(argv=None):
     for index, count in enumerate(counts, 1):
         print(f"count{index} = {count}")
     try:
-        gain = gain_hz_per_uv(counts)
+        gain = gain_hz_per_uv(counts, read_tester(arguments.tester))
     except SdoError as error:
         print(f"sdo: {arguments.record}: {error}", file=sys.stderr)
         return 3

@@ -5,10 +5,10 @@ import sys
 
 import numpy
 
+from meas.sdo import SdoError, read_tester
 from meas.wave import WaveError, read_wrdata
 
 ELECTRODE, SHORT, STEP_POS, STEP_NEG = range(4)
-STEP_V = 0.999e-3
 
 
 class StepError(ValueError):
@@ -55,9 +55,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        step_v = read_tester()["step_v"]
         time, (differential, sel1, sel0) = read_wrdata(arguments.record, columns=3)
         rest, positive, negative, asymmetry = steps(time, differential, sel1, sel0, arguments.supply)
-    except (WaveError, StepError) as error:
+    except (SdoError, WaveError, StepError) as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
 
@@ -66,7 +67,7 @@ def main(argv=None):
     print(f"step_neg_mv = {negative * 1e3:.6g}")
     print(f"step_asymmetry_signed_pct = {asymmetry:.6g}")
     print(f"step_asymmetry_pct = {abs(asymmetry):.6g}")
-    print(f"lna_step_gain = {(positive + negative) / 2 / STEP_V:.6g}")
+    print(f"lna_step_gain = {(positive + negative) / 2 / step_v:.6g}")
     return 0
 
 

@@ -16,6 +16,7 @@ def carrier_frequencies(deck_path):
 def main(deck_path, record_path):
     positive_hz, negative_hz = carrier_frequencies(deck_path)
     try:
+        tester = sdo.read_tester()
         counts = sdo.read_counts(record_path)
     except (OSError, sdo.SdoError) as error:
         print(f"FAIL: {record_path}: {error}")
@@ -23,7 +24,7 @@ def main(deck_path, record_path):
 
     failures = 0
     for index, (count, frequency) in enumerate(zip(counts, [positive_hz, negative_hz] * 2), 1):
-        expected = sdo.EDGES * sdo.CLOCK_HZ / frequency
+        expected = tester["edges"] * tester["clock_hz"] / frequency
         verdict = "ok" if abs(count - expected) <= 1 else "FAIL"
         failures += verdict != "ok"
         print(f"count{index} = {count}, expected {expected:.2f} ({frequency / 1e3:g} kHz) {verdict}")

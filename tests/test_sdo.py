@@ -12,6 +12,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD_PS = 31250
 LAUNCH_PS = 100                  # SDO and DONE follow the rising CLK edge
 
+UNIT_K = {"k": 1.0, "clock_hz": 32e6, "edges": 32, "step_v": 0.999e-3, "invalid_count": 0xFFFF}
+TESTER_TEXT = """k = 1.0
+clock_hz = 32e6
+edges = 32
+step_v = 0.999e-3
+invalid_count = 0xFFFF
+"""
+
 
 def frame_vcd(counts, sdo_values=None, lead_clocks=8, tail_clocks=4, first_clock=0, launch_ps=LAUNCH_PS):
     """VCD text as eprvcd writes it, with the counts shifted out MSB first."""
@@ -64,19 +72,30 @@ def decode(text):
     return sdo.decode_counts(changes)
 
 
-def run_cli(path):
+def run_cli(path, *options):
     return subprocess.run(
-        [sys.executable, "-m", "meas.sdo", path],
+        [sys.executable, "-m", "meas.sdo", path, *options],
         cwd=ROOT, capture_output=True, text=True, check=False,
     )
 
 
-def run_record(text):
+def run_record(text, tester_text=TESTER_TEXT):
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "sdo.vcd")
         with open(path, "w", encoding="ascii") as handle:
             handle.write(text)
-        return run_cli(path)
+        tester = os.path.join(folder, "tester.toml")
+        with open(tester, "w", encoding="ascii") as handle:
+            handle.write(tester_text)
+        return run_cli(path, "--tester", tester)
+
+
+def read_tester_text(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "tester.toml")
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write(text)
+        return sdo.read_tester(path)
 
 
 class KnownAnswer(unittest.TestCase):
@@ -85,15 +104,15 @@ class KnownAnswer(unittest.TestCase):
         # (256 - 250 + 256 - 250) kHz / 2 / 1.998 mV.
         counts = decode(frame_vcd([4000, 4096, 4000, 4096]))
         self.assertEqual(counts, [4000, 4096, 4000, 4096])
-        self.assertAlmostEqual(sdo.gain_hz_per_uv(counts), 3.003003003, places=8)
+        self.assertAlmostEqual(sdo.gain_hz_per_uv(counts, UNIT_K), 3.003003003, places=8)
 
     def test_unequal_counts_in_both_orders(self):
         forward = [4000, 4096, 4010, 4100]
         backward = [4100, 4010, 4096, 4000]
         self.assertEqual(decode(frame_vcd(forward)), forward)
         self.assertEqual(decode(frame_vcd(backward)), backward)
-        self.assertGreater(sdo.gain_hz_per_uv(forward), 0)
-        self.assertLess(sdo.gain_hz_per_uv(backward), 0)
+        self.assertGreater(sdo.gain_hz_per_uv(forward, UNIT_K), 0)
+        self.assertLess(sdo.gain_hz_per_uv(backward, UNIT_K), 0)
 
     def test_bits_sampled_mid_period(self):
         # A slow output bridge moves SDO a quarter period after the rising edge.
@@ -101,7 +120,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(decode(frame_vcd(counts, launch_ps=PERIOD_PS // 4)), counts)
 
     def test_swapped_steps_change_sign(self):
-        self.assertAlmostEqual(sdo.gain_hz_per_uv([4096, 4000, 4096, 4000]), -3.003003003, places=8)
+        self.assertAlmostEqual(sdo.gain_hz_per_uv([4096, 4000, 4096, 4000], UNIT_K), -3.003003003, places=8)
 
     def test_record_on_command_line(self):
         result = run_record(known_record())
@@ -111,6 +130,21 @@ class KnownAnswer(unittest.TestCase):
             ["count1 = 4000", "count2 = 4096", "count3 = 4000", "count4 = 4096",
              "count_gain_hz_per_uv = 3.003"],
         )
+
+    def test_k_scales_the_gain(self):
+        half = dict(UNIT_K, k=0.5)
+        self.assertAlmostEqual(sdo.gain_hz_per_uv([4000, 4096, 4000, 4096], half), 1.5015015015, places=8)
+
+    def test_committed_k_applied_on_command_line(self):
+        # without --tester the decoder takes the committed constants
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sdo.vcd")
+            with open(path, "w", encoding="ascii") as handle:
+                handle.write(known_record())
+            result = run_cli(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        expected = 3.003003003 * sdo.read_tester()["k"]
+        self.assertIn(f"count_gain_hz_per_uv = {expected:.6g}", result.stdout.splitlines())
 
 
 class BadInput(unittest.TestCase):
@@ -148,7 +182,53 @@ class BadInput(unittest.TestCase):
         counts = decode(frame_vcd([4000, 0xFFFF, 4000, 4096]))
         self.assertEqual(counts[1], 0xFFFF)
         with self.assertRaises(sdo.SdoError):
-            sdo.gain_hz_per_uv(counts)
+            sdo.gain_hz_per_uv(counts, UNIT_K)
+
+    def test_missing_tester_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sdo.vcd")
+            with open(path, "w", encoding="ascii") as handle:
+                handle.write(known_record())
+            result = self.assert_rejected(run_cli(path, "--tester", os.path.join(CASES, "no_such_tester.toml")))
+        self.assertIn("no_such_tester.toml", result.stderr)
+
+    def test_garbled_tester_file(self):
+        with open(os.path.join(CASES, "tester_garbled.toml"), encoding="ascii") as handle:
+            self.assert_rejected(run_record(known_record(), handle.read()))
+
+
+class TesterFile(unittest.TestCase):
+    def test_committed_constants(self):
+        tester = sdo.read_tester()
+        self.assertEqual((tester["clock_hz"], tester["edges"], tester["invalid_count"]), (32e6, 32, 0xFFFF))
+        self.assertEqual(tester["step_v"], 0.999e-3)
+        self.assertGreater(tester["k"], 0.9)
+        self.assertLess(tester["k"], 1.1)
+
+    def test_known_file(self):
+        self.assertEqual(read_tester_text(TESTER_TEXT), UNIT_K)
+
+    def test_missing_file(self):
+        with self.assertRaises(sdo.SdoError):
+            sdo.read_tester(os.path.join(CASES, "no_such_tester.toml"))
+
+    def test_garbled_file(self):
+        with self.assertRaises(sdo.SdoError):
+            sdo.read_tester(os.path.join(CASES, "tester_garbled.toml"))
+
+    def test_missing_key(self):
+        with self.assertRaises(sdo.SdoError):
+            read_tester_text(TESTER_TEXT.replace("k = 1.0\n", ""))
+
+    def test_unknown_key(self):
+        with self.assertRaises(sdo.SdoError):
+            read_tester_text(TESTER_TEXT + "gain_correction = 1.0\n")
+
+    def test_bad_values(self):
+        for old, new in (("k = 1.0", 'k = "1.0"'), ("k = 1.0", "k = -0.98"), ("k = 1.0", "k = nan"),
+                         ("edges = 32", "edges = 32.5"), ("edges = 32", "edges = true"), ("step_v = 0.999e-3", "step_v = 0")):
+            with self.subTest(new), self.assertRaises(sdo.SdoError):
+                read_tester_text(TESTER_TEXT.replace(old, new))
 
 
 if __name__ == "__main__":
