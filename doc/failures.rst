@@ -231,3 +231,23 @@ Run time
   100 ns steps across the tissue node's 10 ns edges, with trapezoidal ringing, and the demodulated
   periods scattered (``period_ratio_min`` 0.943, gain 20.70 Hz/uV). Fixed by a 20 ns step in the
   chain bench, which gives 20.945 Hz/uV against 20.953 at 10 ns and takes 495 s.
+- **An analog CLK pad tripled the self-test.** With the tester clock driven through a dac_bridge
+  onto an analog CLK node with a transistor pull-down, 0.4 ms of the self-test ran over 7 minutes
+  against 123 s with the digital clock, before it was stopped. CLK therefore stays an event-driven
+  node, and its pad pull-down is an XSPICE ``d_pulldown`` at the pad in ``hakea_top``, which a
+  driven clock overrides. The normal-mode benches leave CLK, RSTN, TEST and VTEST open, as in the
+  implant, and the carrier at rest stays at 242.99 kHz at tt.
+
+Test mode
+---------
+
+- **SEL ramps collapsed in the testmode deck.** ngspice's ``$&`` prints six significant digits,
+  so the 1 ns select ramps at millisecond times became a non-increasing PWL. The select times are
+  passed as strings in the generated deck.
+- **Open observation: at ss_cold the LNA's .ac gain is 1.8 % below its transient gain.** From the
+  same operating point and an ideal source, .ac gives 93.91 at 1 kHz and a 1 kHz tone in a
+  transient 95.59, while at tt and ff_hot the two agree within 0.3 %. The .ac curve at ss_cold
+  falls by 2 % between 42 Hz and 1 kHz, although the low-pass corner is 14.2 kHz. The
+  conversion gain row uses .ac, and the test-mode counts and the chain bench follow the transient,
+  so the test-mode error is 2.0 % at ss_cold against 0.05 % at the other corners. The cause is not
+  found yet.
