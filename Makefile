@@ -107,6 +107,19 @@ ring-jitter: build
 	mkdir -p runs
 	{ signoff sim signoff/hakea.toml ring_jitter --corner tt --schematic 2>&1 || echo "ring_jitter exited with $$?"; } | tee runs/ring_jitter.txt
 
+# MODEL PARAMETERS
+# The model bench at tt leaves the parameter file that python3 -m model takes with --params.
+MODEL_PARAMS := $(BUILD)/model/params_tt.json
+
+.PHONY: model-params
+
+model-params: build
+	rm -f $(MODEL_PARAMS)
+	signoff sim signoff/hakea.toml model --corner tt --out $(BUILD)/signoff/model-params
+	mkdir -p $(dir $(MODEL_PARAMS))
+	cp $(BUILD)/signoff/model-params/spec/model/tt/model_params.json $(MODEL_PARAMS)
+	@echo "model parameters: $(MODEL_PARAMS)"
+
 # LAYOUT
 # Each cell's script writes its GDS; Magic's own views stay in the cell's build folder.
 LAYOUT_CELLS := hakea_vco hakea_gm

@@ -1,0 +1,223 @@
+"""Block simulations at the signoff corner, the model's parameters, its gain against the transistors and its spike record."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+
+import numpy
+
+from meas.demod import DemodError, instantaneous_frequency, tone
+from meas.linefit import FitError, best_line
+from meas.periods import PeriodError
+from meas.sweep import measure, read_index
+from meas.wave import WaveError, read_wrdata
+from model import chain, decks, record
+from model.params import ParamError, load
+from model.signals import band_rms
+from model.spikes import Score, SpikeError
+
+PARAMETER_FILE = "model_params.json"
+# The chain has settled from its operating point well before this, and the window still holds
+# a whole period of the tone.
+CHAIN_START_S = 0.15e-3
+SWEEP_SKIP = 5
+DRIFT_SKIP = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    values = {name: os.environ[name] for name in names}
+    try:
+        values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+        values["SIGNOFF_TEMP"] = float(values["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise BenchError(f"corner supply or temperature: {error}") from None
+    return values
+
+
+def simulate(folder, name, text):
+    """Run one deck with ngspice in the folder, and return its seconds."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    start = time.monotonic()
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        code = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    seconds = time.monotonic() - start
+    with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
+        errors = [line.strip() for line in log if line.lstrip().lower().startswith(("error", "pperror"))]
+    if code != 0 or errors:
+        raise BenchError(f"{name}.sp: ngspice exited with {code}" + (f", {errors[0]}" if errors else ""))
+    return seconds
+
+
+# READING THE RUNS
+def read_complex(path):
+    """Frequencies and complex values from wrdata of one complex vector."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape[1] != 3 or len(table) < 1 or not numpy.all(numpy.isfinite(table)):
+        raise BenchError(f"{path}: not rows of frequency, real and imaginary part")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def read_number(path):
+    try:
+        with open(path) as handle:
+            value = float(handle.read().split()[0])
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: no number ({error})") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{path}: {value} is no gain")
+    return value
+
+
+def read_sweep(folder, name, skip):
+    """Core inputs, fitted carrier frequencies and the worst period ratio of one condition."""
+    try:
+        inputs, frequencies, ratio = measure(read_index(os.path.join(folder, f"sweep_{name}.txt")), skip)
+    except (WaveError, PeriodError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    order = numpy.argsort(inputs)
+    return inputs[order], frequencies[order], ratio
+
+
+def drift(folder, below, above, step):
+    inputs, carrier_below, _ = read_sweep(folder, below, DRIFT_SKIP)
+    inputs_above, carrier_above, _ = read_sweep(folder, above, DRIFT_SKIP)
+    if not numpy.allclose(inputs, inputs_above, rtol=1e-6, atol=1e-9):
+        raise BenchError(f"{below} and {above} were swept at other inputs")
+    return {"step": step,
+            "lna_gain_1k": [read_number(os.path.join(folder, f"gain_{name}.txt")) for name in (below, above)],
+            "input_v": inputs.tolist(),
+            "carrier_below_hz": carrier_below.tolist(),
+            "carrier_above_hz": carrier_above.tolist()}
+
+
+def parameters(folder, corner, vdd, temp):
+    """The parameter table from the noise and blocks runs."""
+    try:
+        frequency, (density,) = read_wrdata(os.path.join(folder, "noise_spectrum.txt"))
+    except WaveError as error:
+        raise BenchError(str(error)) from None
+    lna_frequency, lna_gain = read_complex(os.path.join(folder, "lna_curve.txt"))
+    supply_frequency, supply_gain = read_complex(os.path.join(folder, "lna_supply.txt"))
+    inputs, carrier, _ = read_sweep(folder, "nominal", SWEEP_SKIP)
+    return {
+        "corner": {"name": corner, "vdd": vdd, "temp": temp},
+        "lna": {"frequency_hz": lna_frequency.tolist(), "gain_real": lna_gain.real.tolist(), "gain_imag": lna_gain.imag.tolist()},
+        "supply": {"frequency_hz": float(supply_frequency[0]), "gain_real": float(supply_gain[0].real), "gain_imag": float(supply_gain[0].imag)},
+        "noise": {"frequency_hz": frequency.tolist(), "density_v2_per_hz": (density ** 2).tolist()},
+        "core": {"input_v": inputs.tolist(), "carrier_hz": carrier.tolist()},
+        "drift": {"temperature": drift(folder, "cold", "hot", decks.TEMPERATURE_STEP_K),
+                  "supply": drift(folder, "low", "high", decks.SUPPLY_STEP_V)},
+    }
+
+
+def transistor_gain(folder):
+    """Rest carrier and signed gain in Hz/uV of the whole chain's tone, from the last ring node."""
+    try:
+        time_s, (ring,) = read_wrdata(os.path.join(folder, "ring.txt"))
+        kept = time_s >= CHAIN_START_S
+        times, frequencies = instantaneous_frequency(time_s[kept], ring[kept])
+        rest, in_phase, quadrature = tone(times, frequencies, decks.TONE_HZ)
+    except (WaveError, DemodError) as error:
+        raise BenchError(str(error)) from None
+    return rest, math.copysign(math.hypot(in_phase, quadrature), in_phase) / decks.TONE_UV
+
+
+# FIGURES
+def gain_error_pct(model, transistor):
+    return 100 * abs(model / transistor - 1)
+
+
+def figures(params, folder, rest_transistor, gain_transistor):
+    model_gain = params.conversion_gain * 1e-6
+    inputs, carrier, ratio = read_sweep(folder, "nominal", SWEEP_SKIP)
+    try:
+        _, _, linearity = best_line(inputs, carrier)
+    except FitError as error:
+        raise BenchError(str(error)) from None
+    lna_1k = abs(params.lna_gain_at(1e3))
+    slope = params.core_slope
+    result = {
+        "gain_error_pct": gain_error_pct(model_gain, gain_transistor),
+        "model_gain_hz_per_uv": model_gain,
+        "transistor_gain_hz_per_uv": gain_transistor,
+        "lna_gain_1k": lna_1k,
+        "core_slope_hz_per_mv": slope * 1e-3,
+        "rest_khz": params.rest_hz / 1e3,
+        "transistor_rest_khz": rest_transistor / 1e3,
+        "linearity_pct": linearity,
+        "period_ratio_min": ratio,
+        "noise_uvrms": 1e6 * band_rms(params.noise_at, 300, 6000),
+    }
+    for name, drift in (("k", params.temperature), ("v", params.supply)):
+        result[f"rest_hz_per_{name}"] = drift.rest
+        result[f"gain_pct_per_{name}"] = 100 * (drift.lna + drift.slope / slope)
+    # Input-referred 50 Hz supply sensitivity through the LNA and through the core
+    through_supply = params.supply_gain * slope + params.supply.rest
+    result["supply_input_mv_per_v"] = 1e3 * abs(through_supply) / abs(params.conversion_gain)
+    return result
+
+
+def spike_record(params):
+    electrode, rail, truth = record.synthetic(params)
+    time_s, recovered = chain.run(params, electrode, rail)
+    score = Score(time_s, recovered, chain.OUTPUT_RATE, truth, guard=record.GUARD_S)
+    return {
+        "spike_f1": score.f1,
+        "spikes_true": len(score.truth),
+        "spikes_detected": len(score.detected),
+        "spike_hits": score.hits,
+        "spike_misses": score.misses,
+        "spike_false": score.false,
+        "spike_sigma_uv": 1e6 * score.sigma,
+        "spike_threshold_uv": 1e6 * score.threshold,
+    }
+
+
+def main():
+    try:
+        env = environment()
+        folder = env["SIGNOFF_DIR"]
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        runs = (
+            ("noise", "hakea-probe model: whole-chain input noise", "chain_noise.sp", decks.NOISE),
+            ("blocks", "hakea-probe model: LNA curves and carrier curves", "gain.sp",
+             decks.blocks(env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])),
+            ("chain", "hakea-probe model: whole macro with a tone at the electrodes", "chain.sp", decks.CHAIN),
+        )
+        for name, title, bench, control in runs:
+            seconds = simulate(folder, name, decks.deck(title, header, netlist, bench, control))
+            print(f"model: {name}.sp ran in {seconds:.0f} s", file=sys.stderr)
+
+        path = os.path.join(folder, PARAMETER_FILE)
+        with open(path, "w") as handle:
+            json.dump(parameters(folder, env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]), handle, indent=1)
+        params = load(path)
+        result = figures(params, folder, *transistor_gain(folder))
+        result.update(spike_record(params))
+    except (BenchError, decks.DeckError, ParamError, chain.ChainError, SpikeError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+CELLS = os.path.join(ROOT, "cells")
+
+# Wide enough for the receiver, whose band reaches 600 kHz.
+LOW_HZ = 1
+HIGH_HZ = 2e6
+
+SPAN_V = 1e-3
+NOMINAL_POINTS = 7
+NOMINAL_LENGTH_S = 80e-6
+DRIFT_POINTS = 3
+DRIFT_LENGTH_S = 50e-6
+TEMPERATURE_STEP_K = 5
+# The LNA's 1 kHz gain from a fresh operating point scatters by about 1 % between supplies
+# 25 mV apart (96.40, 95.81, 96.29, 95.03 and 95.70 from 1.75 to 1.85 V at tt), so its supply
+# drift is known to about 10 %/V only.
+SUPPLY_STEP_V = 0.05
+
+TONE_UV = 200
+TONE_HZ = 1000
+CHAIN_LENGTH_S = 1.2e-3
+
+
+class DeckError(ValueError):
+    pass
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines, lower case."""
+    try:
+        with open(path) as handle:
+            return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+    except (OSError, IndexError) as error:
+        raise DeckError(f"{path}: {error}") from None
+
+
+def network(path, simulated, title=True):
+    """Circuit lines of a bench deck, up to its control block.
+
+    Included files are copied in. A file under cells/ that defines a simulated cell is left
+    out, because the simulated netlist holds that cell, and a hierarchy level (hakea_core,
+    hakea_top) is copied in like any other file.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DeckError(f"{path}: {error}") from None
+    if title:
+        lines = lines[1:]
+    kept = []
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith((".control", ".end")) and not word.startswith(".ends"):
+            break
+        if word.startswith(".include"):
+            target = os.path.normpath(os.path.join(os.path.dirname(path), line.split()[1].strip("\"'")))
+            if os.path.dirname(target) == CELLS and subcircuits(target) & simulated:
+                continue
+            kept += network(target, simulated, title=False)
+            continue
+        kept.append(line.replace("$ROOT", ROOT))
+    return kept
+
+
+def deck(title, header, netlist, bench, control):
+    """A bench's network in the corner's header and simulated netlist, with its own control lines."""
+    simulated = subcircuits(netlist)
+    if not simulated:
+        raise DeckError(f"{netlist}: no subcircuit")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += network(os.path.join(BENCHES, bench), simulated)
+    lines += [".control", "set num_threads=1", "set xtrtol=7"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# NOISE SPECTRUM
+# .noise writes the spectrum in its first plot and the totals in its second.
+NOISE = [
+    "op",
+    f"noise v(ictl) vsig dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
+    "setplot noise1",
+    "wrdata noise_spectrum.txt inoise_spectrum",
+]
+
+
+# LNA CURVES
+# The driven core's reference stays off for the operating point and the AC runs, as in the gain
+# bench.
+LNA = [
+    "save outp outn",
+    "alter ibias2 dc = 0",
+    "op",
+    f"ac dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
+    "let lna = v(outp) - v(outn)",
+    "wrdata lna_curve.txt lna",
+    "alter vsig ac = 0",
+    "alter vdd ac = 1",
+    "ac lin 1 50 50",
+    "let supply = v(outp) - v(outn)",
+    "wrdata lna_supply.txt supply",
+    "alter vdd ac = 0",
+    "alter vsig ac = 1",
+]
+
+
+def carrier_curve(name, points, length):
+    """Static carrier points of the driven core about the LNA's output common mode.
+
+    Every condition is swept at the same core inputs, from -SPAN_V to +SPAN_V times the LNA's
+    1 kHz gain of the nominal condition, and takes its own operating point for the common mode.
+    Plots are numbered again after destroy all, so each condition's operating point is op1 and
+    its 1 kHz run ac1.
+    """
+    lines = [
+        "save outp outn carrier2 xcore2.xvco.n3",
+        "alter ibias2 dc = 0",
+        "op",
+        "let cm = (v(outp) + v(outn)) / 2",
+        "ac lin 1 1k 1k",
+        "let gain = mag(v(outp) - v(outn))",
+        "setplot const",
+        f"let cm_{name} = op1.cm",
+        f"let gain_{name} = ac1.gain",
+        f"echo \"$&gain_{name}\" > gain_{name}.txt",
+        "alter ibias2 dc = 1u",
+        f"echo -n \"\" > sweep_{name}.txt",
+    ]
+    for index in range(points):
+        share = 2 * index / (points - 1) - 1
+        lines += [
+            f"let core_v = {share:.6g} * {SPAN_V:g} * gain_nominal",
+            f"let core_p = cm_{name} + core_v / 2",
+            f"let core_n = cm_{name} - core_v / 2",
+            "alter vcp dc = $&core_p",
+            "alter vcn dc = $&core_n",
+            f"tran 50n {length:g}",
+            f"wrdata {name}_{index}.txt v(carrier2) v(xcore2.xvco.n3)",
+            "setplot const",
+            f"echo \"$&core_v {name}_{index}.txt\" >> sweep_{name}.txt",
+            "destroy all",
+        ]
+    return lines
+
+
+def blocks(corner_temp, corner_vdd):
+    """LNA curves, then the carrier curve at the corner and short ones beside it in temperature and supply.
+
+    Each condition starts from a reset circuit. An operating point solved from the state that
+    earlier runs left gave the LNA a 1 kHz gain 1.3 % off the one of a fresh run at the same
+    temperature, because its teraohm nodes converge to wherever they start. reset also takes
+    the deck's own temperature back.
+    """
+    lines = list(LNA) + ["destroy all"]
+    lines += ["", "* NOMINAL", "reset"] + carrier_curve("nominal", NOMINAL_POINTS, NOMINAL_LENGTH_S)
+    for name, temp in (("cold", corner_temp - TEMPERATURE_STEP_K), ("hot", corner_temp + TEMPERATURE_STEP_K)):
+        lines += ["", f"* {name.upper()}", "reset", f"option temp = {temp:g}"]
+        lines += carrier_curve(name, DRIFT_POINTS, DRIFT_LENGTH_S)
+    for name, vdd in (("low", corner_vdd - SUPPLY_STEP_V), ("high", corner_vdd + SUPPLY_STEP_V)):
+        lines += ["", f"* {name.upper()}", f"alterparam vdd = {vdd:g}", "reset"]
+        lines += carrier_curve(name, DRIFT_POINTS, DRIFT_LENGTH_S)
+    return lines
+
+
+# WHOLE CHAIN
+# The macro of the chain bench with its tone, timed on the last ring node, whose slow edges give
+# exact crossing times at a 50 ns step.
+CHAIN = [
+    f"alterparam sig_uv = {TONE_UV:g}",
+    f"alterparam tone_hz = {TONE_HZ:g}",
+    "reset",
+    "save xdut.xcore.xvco.n3",
+    f"tran 50n {CHAIN_LENGTH_S:g}",
+    "wrdata ring.txt v(xdut.xcore.xvco.n3)",
+]

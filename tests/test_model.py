@@ -1,0 +1,313 @@
+import contextlib
+import io
+import json
+import os
+import tempfile
+import unittest
+
+import numpy
+
+from model import __main__ as command
+from model import bench, chain, decks, record, signals, spikes
+from model.params import ParamError, Parameters, load
+from test_meas import fm_square, write
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PARAMS = os.path.join(CASES, "model_params.json")
+
+
+def table():
+    with open(PARAMS) as handle:
+        return json.load(handle)
+
+
+def tone(time, signal, hz):
+    """Amplitude of the sine and cosine parts of one tone, by least squares."""
+    phase = 2 * numpy.pi * hz * time
+    columns = numpy.column_stack([numpy.ones_like(time), numpy.sin(phase), numpy.cos(phase)])
+    solution, *_ = numpy.linalg.lstsq(columns, signal, rcond=None)
+    return solution[1], solution[2]
+
+
+def middle(time, signal, guard=record.GUARD_S):
+    kept = (time > time[0] + guard) & (time < time[-1] - guard)
+    return time[kept], signal[kept]
+
+
+class ParamsTest(unittest.TestCase):
+    def test_known_gains(self):
+        params = load(PARAMS)
+        self.assertAlmostEqual(params.conversion_gain / 2e7, 1, places=9)
+        self.assertAlmostEqual(params.rest_hz, 240e3, delta=1e-6)
+        self.assertAlmostEqual(params.temperature.rest, 200, delta=1e-9)
+        self.assertAlmostEqual(params.temperature.slope, 0, delta=1e-6)
+        self.assertAlmostEqual(params.temperature.lna, 0.002, delta=1e-12)
+        self.assertAlmostEqual(params.supply.rest, 40e3, delta=1e-6)
+
+    def test_drift_follows_the_order_of_its_runs(self):
+        data = table()
+        below = data["drift"]["temperature"]["carrier_below_hz"]
+        data["drift"]["temperature"]["carrier_below_hz"] = data["drift"]["temperature"]["carrier_above_hz"]
+        data["drift"]["temperature"]["carrier_above_hz"] = below
+        data["drift"]["temperature"]["lna_gain_1k"].reverse()
+        params = Parameters(data)
+        self.assertAlmostEqual(params.temperature.rest, -200, delta=1e-9)
+        self.assertAlmostEqual(params.temperature.lna, -0.002, delta=1e-12)
+
+    def test_slope_drift(self):
+        data = table()
+        data["drift"]["supply"]["carrier_above_hz"] = [222000, 242000, 282000]
+        params = Parameters(data)
+        # (282000 - 258000) / 0.1 at +0.1 V against 40 kHz/V at 0
+        self.assertAlmostEqual(params.supply.slope, (240e3 - 40e3) / 0.1 / 2, delta=1e-3)
+
+    def test_falling_curve_gives_negative_gain(self):
+        data = table()
+        data["core"]["carrier_hz"].reverse()
+        self.assertAlmostEqual(Parameters(data).conversion_gain / -2e7, 1, places=9)
+
+    def test_lna_interpolation(self):
+        data = table()
+        data["lna"] = {"frequency_hz": [10, 1000, 100000], "gain_real": [10, 100, 1000], "gain_imag": [0, 0, 0]}
+        params = Parameters(data)
+        self.assertAlmostEqual(abs(params.lna_gain_at(100)), 31.6227766, places=5)
+        self.assertAlmostEqual(abs(params.lna_gain_at(1)), 10, places=9)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ParamError):
+            load(os.path.join(CASES, "no_such_params.json"))
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(ParamError):
+            load(os.path.join(CASES, "model_params_garbled.json"))
+
+    def test_missing_table_fails(self):
+        data = table()
+        del data["noise"]
+        with self.assertRaises(ParamError):
+            Parameters(data)
+
+    def test_bad_values_fail(self):
+        cases = [("core", "carrier_hz", [220000, 230000]),
+                 ("core", "input_v", [0.1, -0.05, 0, 0.05, -0.1]),
+                 ("lna", "gain_real", ["a", 100]),
+                 ("noise", "density_v2_per_hz", [2e-15, float("nan")])]
+        for group, key, value in cases:
+            data = table()
+            data[group][key] = value
+            with self.subTest(key=key), self.assertRaises(ParamError):
+                Parameters(data)
+
+
+class SignalsTest(unittest.TestCase):
+    def test_noise_density(self):
+        noise = signals.coloured_noise(lambda f: numpy.full_like(f, 4e-14), 400000, 4e6, numpy.random.default_rng(3))
+        band = signals.band_pass(noise, 4e6, 300, 6000, 4)
+        self.assertAlmostEqual(numpy.std(band) / numpy.sqrt(4e-14 * 5700), 1, delta=0.05)
+        self.assertAlmostEqual(signals.band_rms(lambda f: numpy.full_like(f, 4e-14), 300, 6000) / numpy.sqrt(4e-14 * 5700), 1, delta=1e-3)
+
+    def test_band_pass(self):
+        time = numpy.arange(100000) / 1e6
+        for hz, gain in ((1000, 1.0), (50, 0.0), (60000, 0.0)):
+            filtered = signals.band_pass(numpy.sin(2 * numpy.pi * hz * time), 1e6, 300, 6000, 4)
+            in_phase, _ = tone(time, filtered, hz)
+            self.assertAlmostEqual(in_phase, gain, delta=0.01, msg=f"{hz} Hz")
+
+
+class ChainTest(unittest.TestCase):
+    def setUp(self):
+        self.params = load(PARAMS)
+        self.count = int(0.05 * chain.RATE)
+
+    def test_carrier_follows_input(self):
+        for core_input, expected in ((0.05, 250e3), (-0.05, 230e3)):
+            frequency = chain.carrier_frequency(self.params, numpy.full(self.count, core_input))
+            _, received = chain.receive(chain.carrier_waveform(frequency))
+            self.assertAlmostEqual(numpy.median(received) / expected, 1, delta=1e-4)
+
+    def test_recovers_tone(self):
+        time = numpy.arange(self.count) / chain.RATE
+        for amplitude in (100e-6, -200e-6):
+            grid, recovered = chain.run(self.params, amplitude * numpy.sin(2 * numpy.pi * 1000 * time))
+            in_phase, quadrature = tone(*middle(grid, recovered), 1000)
+            self.assertAlmostEqual(in_phase / amplitude, 1, delta=0.01)
+            self.assertLess(abs(quadrature / amplitude), 0.01)
+
+    def test_temperature_moves_carrier(self):
+        frequency = chain.carrier_frequency(self.params, numpy.zeros(10), temp_offset=2.0)
+        self.assertAlmostEqual(frequency[0], 240e3 + 2 * 200, delta=1e-6)
+
+    def test_ripple_reaches_carrier(self):
+        # 10 mV of rail: 400 Hz through the core's rest, and 0.1 mV at its input, 20 Hz more
+        time = numpy.arange(self.count) / chain.RATE
+        rail = record.ripple(self.count, chain.RATE)
+        core_input = chain.lna_output(self.params, numpy.zeros(self.count), rail)
+        frequency = chain.carrier_frequency(self.params, core_input, rail)
+        in_phase, _ = tone(time, frequency, 50)
+        self.assertAlmostEqual(in_phase, 420, delta=1)
+
+    def test_carrier_out_of_range_fails(self):
+        with self.assertRaises(chain.ChainError):
+            chain.carrier_frequency(self.params, numpy.full(10, -2.0))
+
+
+class SpikesTest(unittest.TestCase):
+    def test_clean_record_scores_one(self):
+        params = load(PARAMS)
+        electrode, rail, truth = record.synthetic(params, noise=False)
+        score = spikes.Score(*chain.run(params, electrode, rail), chain.OUTPUT_RATE, truth, guard=record.GUARD_S)
+        self.assertEqual((score.hits, score.misses, score.false), (len(truth), 0, 0))
+        self.assertEqual(score.f1, 1.0)
+
+    def test_recovered_amplitude_and_sign(self):
+        # One unit of 60 uV, then the same unit twice as large, then inverted
+        params = load(PARAMS)
+        count = int(0.05 * chain.RATE)
+        for scale in (1, 2, -1):
+            electrode = scale * record.add_spikes(numpy.zeros(count), chain.RATE, [0.025], [0])
+            grid, recovered = chain.run(params, electrode)
+            near = numpy.abs(grid - 0.025) < 0.1e-3
+            peak = recovered[near][numpy.argmax(numpy.abs(recovered[near]))]
+            self.assertAlmostEqual(peak / (-60e-6 * scale), 1, delta=0.03, msg=f"scale {scale}")
+
+    def test_deeper_trough_wins_in_both_orders(self):
+        time = numpy.arange(2000) / 250e3
+        for first, second in ((-50, -80), (-80, -50)):
+            signal = numpy.sin(numpy.arange(2000)) * 1.0
+            signal[1000], signal[1050] = first, second
+            found, _ = spikes.detect(time, signal)
+            self.assertEqual(len(found), 1)
+            self.assertAlmostEqual(found[0], time[1000 if first < second else 1050])
+
+    def test_threshold_is_mad(self):
+        signal = numpy.random.default_rng(5).standard_normal(200000) * 2e-6
+        _, threshold = spikes.detect(numpy.arange(len(signal)) / 250e3, signal)
+        self.assertAlmostEqual(threshold / (4.5 * 2e-6), 1, delta=0.02)
+
+    def test_nearest_detection_is_matched(self):
+        for detected in ([1.0, 1.0004], [1.0004, 1.0]):
+            self.assertEqual(spikes.match(detected, [1.0003]), (1, 0, 1))
+        for truth in ([2.0, 2.0005], [2.0005, 2.0]):
+            self.assertEqual(spikes.match([2.0004], truth), (1, 1, 0))
+
+    def test_tolerance(self):
+        self.assertEqual(spikes.match([1.00059], [1.0]), (1, 0, 0))
+        self.assertEqual(spikes.match([1.00061], [1.0]), (0, 1, 1))
+
+    def test_f1(self):
+        self.assertAlmostEqual(spikes.f1_score(8, 2, 2), 0.8)
+        with self.assertRaises(spikes.SpikeError):
+            spikes.f1_score(0, 0, 3)
+
+    def test_empty_band_fails(self):
+        with self.assertRaises(spikes.SpikeError):
+            spikes.detect(numpy.arange(100) / 250e3, numpy.zeros(100))
+
+
+class BenchTest(unittest.TestCase):
+    def test_gain_error_is_a_magnitude(self):
+        self.assertAlmostEqual(bench.gain_error_pct(21.0, 20.0), 5.0)
+        self.assertAlmostEqual(bench.gain_error_pct(20.0, 21.0), 100 / 21)
+        self.assertAlmostEqual(bench.gain_error_pct(-20.0, 20.0), 200.0)
+
+    def test_transistor_gain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for sign in (1.0, -1.0):
+                time, voltage = fm_square(240e3, 4200, 1000, 1.25e-3, sign=sign)
+                write(os.path.join(folder, "ring.txt"), time, voltage)
+                rest, gain = bench.transistor_gain(folder)
+                self.assertAlmostEqual(rest / 240e3, 1, delta=1e-3)
+                self.assertAlmostEqual(gain / (sign * 4200 / 200), 1, delta=0.01)
+
+    def test_missing_runs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(bench.BenchError):
+                bench.transistor_gain(folder)
+            with self.assertRaises(bench.BenchError):
+                bench.parameters(folder, "tt", 1.8, 37)
+
+    def test_garbled_runs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "lna_curve.txt")
+            with open(path, "w") as handle:
+                handle.write("1.0 96.0\n10.0 96.1\n")
+            with self.assertRaises(bench.BenchError):
+                bench.read_complex(path)
+            with open(path, "w") as handle:
+                handle.write("nan\n")
+            with self.assertRaises(bench.BenchError):
+                bench.read_number(path)
+
+    def test_drift_runs_must_match(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, inputs in (("cold", (-0.1, 0.0, 0.1)), ("hot", (-0.1, 0.0, 0.2))):
+                with open(os.path.join(folder, f"sweep_{name}.txt"), "w") as index:
+                    for number, value in enumerate(inputs):
+                        time, voltage = fm_square(240e3 + 1e5 * value, 0, 1000, 60e-6)
+                        write(os.path.join(folder, f"{name}_{number}.txt"), time, voltage, time, voltage)
+                        index.write(f"{value} {name}_{number}.txt\n")
+                with open(os.path.join(folder, f"gain_{name}.txt"), "w") as gain:
+                    gain.write("96.0\n")
+            with self.assertRaises(bench.BenchError):
+                bench.drift(folder, "cold", "hot", 5)
+
+
+class DeckTest(unittest.TestCase):
+    def test_cells_from_the_netlist_and_levels_copied(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                for cell in ("hakea_mux", "hakea_step", "hakea_lna", "hakea_gm", "hakea_vco", "hakea_tx", "hakea_bias"):
+                    handle.write(f".subckt {cell} a b\n.ends\n")
+            text = decks.deck("title", "header.spice", netlist, "gain.sp", ["op"])
+        lines = text.lower().splitlines()
+        self.assertEqual([line for line in lines if line.startswith(".include")],
+                         [".include header.spice", f".include {netlist}".lower()])
+        self.assertIn(".subckt hakea_core vdd vss inp inn ib_gm ib_vco settleb carrier", lines)
+        self.assertFalse(any(line.startswith(".subckt hakea_lna") for line in lines))
+        self.assertEqual(lines.count(".control"), 1)
+        self.assertIn("xcore2 vdd 0 cinp cinn ib_gm2 ib_vco2 settleb2 carrier2 hakea_core", lines)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(decks.DeckError):
+            decks.deck("title", "header.spice", os.path.join(CASES, "no_such_cells.spice"), "gain.sp", ["op"])
+
+
+class CommandTest(unittest.TestCase):
+    def run_command(self, argv):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            code = command.main(argv)
+        return code, output.getvalue()
+
+    def test_known_spikes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rate = 30e3
+            time = numpy.arange(0, 0.1, 1 / rate)
+            truth = numpy.array([0.0123, 0.0311, 0.05, 0.0702, 0.0855])
+            signal = record.add_spikes(numpy.zeros(len(time)), rate, truth, [0, 1, 2, 3, 1])
+            signal += numpy.random.default_rng(2).standard_normal(len(time)) * 3e-6
+            write(os.path.join(folder, "record.txt"), time, signal * 1e6)
+            numpy.savetxt(os.path.join(folder, "truth.txt"), truth)
+            code, output = self.run_command([os.path.join(folder, "record.txt"), "--params", PARAMS,
+                                             "--truth", os.path.join(folder, "truth.txt")])
+        self.assertEqual(code, 0)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertEqual(figures["f1"], "1.0000")
+        times = [float(line) for line in output.splitlines() if " = " not in line]
+        self.assertTrue(numpy.allclose(times, truth, atol=0.1e-3))
+
+    def test_garbled_inputs_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            record_path = os.path.join(folder, "record.txt")
+            time = numpy.arange(0, 0.05, 1 / 30e3)
+            write(record_path, time, numpy.zeros_like(time))
+            garbled_params = os.path.join(CASES, "model_params_garbled.json")
+            garbled_record = os.path.join(CASES, "garbled_wrdata.txt")
+            self.assertEqual(self.run_command([record_path, "--params", garbled_params])[0], 1)
+            self.assertEqual(self.run_command([garbled_record, "--params", PARAMS])[0], 1)
+            self.assertEqual(self.run_command([record_path, "--params", PARAMS, "--truth", garbled_record])[0], 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
