@@ -157,7 +157,7 @@ $(DOC_VENV)/.done: doc/requirements.txt
 datasheet-plots: build $(DOC_VENV)/.done
 	signoff sim signoff/hakea.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --out $(DATASHEET_RUN)
 	signoff sim signoff/hakea.toml noise --corner tt --out $(DATASHEET_RUN)-noise
-	$(DOC_VENV)/bin/python doc/plots.py $(foreach corner,$(CORNERS),$(corner)=$(DATASHEET_RUN)/spec/model/$(corner)/params.json) \
+	$(DOC_VENV)/bin/python doc/plots.py $(foreach corner,$(CORNERS),$(corner)=$(DATASHEET_RUN)/spec/model/$(corner)/model_params.json) \
 		--electrode $(DATASHEET_RUN)-noise/spec/noise/tt/electrode.txt --out doc
 
 datasheet-results:

@@ -64,7 +64,7 @@ def main(argv=None):
         signal = numpy.interp(grid, time, electrode)
         if not arguments.no_noise:
             signal += coloured_noise(params.noise_at, len(grid), chain.RATE, numpy.random.default_rng(arguments.seed))
-        rail = record.ripple(len(grid), chain.RATE, arguments.ripple_mv * 1e-3)
+        rail = record.sine(len(grid), chain.RATE, arguments.ripple_mv * 1e-3)
         recovered_time, recovered = chain.run(params, signal, rail, arguments.temp_offset)
         score = Score(time[0] + recovered_time, recovered, chain.OUTPUT_RATE, truth, guard=record.GUARD_S)
     except (ParamError, RecordError, chain.ChainError, SpikeError) as error:

@@ -23,6 +23,10 @@ FIELD_RMS_V = 30e-6
 FIELD_BAND_HZ = (1.0, 200.0)
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 50.0
+# A catheter's motion puts a slow wave of about a millivolt on the electrodes, which sweeps the
+# carrier over the whole core range that the gain sweep covers.
+SLOW_WAVE_V = 1e-3
+SLOW_WAVE_HZ = 2.0
 
 
 def _biphasic(time):
@@ -70,12 +74,12 @@ def field_potential(generator, count, rate, rms=FIELD_RMS_V, band=FIELD_BAND_HZ)
     return wave * rms / numpy.sqrt(numpy.mean(wave ** 2))
 
 
-def ripple(count, rate, amplitude=RIPPLE_V, frequency=RIPPLE_HZ):
+def sine(count, rate, amplitude=RIPPLE_V, frequency=RIPPLE_HZ):
     return amplitude * numpy.sin(2 * numpy.pi * frequency * numpy.arange(count) / rate)
 
 
 def synthetic(params, seed=SEED, duration=DURATION_S, noise=True):
-    """The bench's record: spikes, field potential and chain noise at the electrode, ripple on the rail.
+    """The bench's record: spikes, field potential, a slow wave and chain noise at the electrode, ripple on the rail.
 
     Returns the electrode signal and the rail's deviation at the model rate, and the true spike times.
     """
@@ -85,6 +89,7 @@ def synthetic(params, seed=SEED, duration=DURATION_S, noise=True):
     units = generator.integers(len(UNIT_AMPLITUDES_V), size=len(times))
     electrode = add_spikes(numpy.zeros(count), RATE, times, units)
     electrode += field_potential(generator, count, RATE)
+    electrode += sine(count, RATE, SLOW_WAVE_V, SLOW_WAVE_HZ)
     if noise:
         electrode += coloured_noise(params.noise_at, count, RATE, generator)
-    return electrode, ripple(count, RATE), times
+    return electrode, sine(count, RATE), times

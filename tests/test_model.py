@@ -140,7 +140,7 @@ class ChainTest(unittest.TestCase):
     def test_ripple_reaches_carrier(self):
         # 10 mV of rail: 400 Hz through the core's rest, and 0.1 mV at its input, 20 Hz more
         time = numpy.arange(self.count) / chain.RATE
-        rail = record.ripple(self.count, chain.RATE)
+        rail = record.sine(self.count, chain.RATE)
         core_input = chain.lna_output(self.params, numpy.zeros(self.count), rail)
         frequency = chain.carrier_frequency(self.params, core_input, rail)
         in_phase, _ = tone(time, frequency, 50)
