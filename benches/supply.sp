@@ -63,13 +63,13 @@ while k < 4
   alter vcp dc = $&p
   alter vcn dc = $&n
   alter vdd dc = $&s
-  tran 50n 110u
+  tran 50n 80u
   wrdata carrier_{$&k}.txt v(carrier2)
   let level = s / 2
   * A failed measure keeps the value it had, so a missing period reads as -1 and voids the figure.
   let period = -1
-  meas tran period trig v(xcore2.xvco.n3) val=$&level rise=3 targ v(xcore2.xvco.n3) val=$&level rise=18
-  let carrier_hz[k] = 15 / period
+  meas tran period trig v(xcore2.xvco.n3) val=$&level rise=3 targ v(xcore2.xvco.n3) val=$&level rise=13
+  let carrier_hz[k] = 10 / period
   destroy all
   let k = k + 1
 end

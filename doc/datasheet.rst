@@ -107,7 +107,12 @@ Main curves
 -----------
 
 The curves below come from ``make datasheet-plots``, which runs the model bench at tt, ss_cold and
-ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``.
+ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``. In order, they are the
+carrier against the input at the LNA (the core sweep, referred to the input by the LNA's gain at
+1 kHz, with the model's fitted curve), the LNA's gain behind the electrode against frequency, the
+input-referred noise density of the chain up to the ring's control node (the ring's references
+add 0.56 uVrms more in the chain noise row), and the LNA's gain at 1 kHz against the electrode's
+capacitance.
 
 .. image:: carrier_curve.png
    :alt: carrier frequency against the LNA input, at three corners
@@ -116,7 +121,7 @@ ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``.
    :alt: LNA gain against frequency behind the electrode, at three corners
 
 .. image:: input_noise.png
-   :alt: input-referred noise density of the whole chain, at three corners
+   :alt: input-referred noise density of the chain up to the ring's control node, at three corners
 
 .. image:: electrode_gain.png
    :alt: LNA gain at 1 kHz against electrode capacitance, at tt
@@ -176,7 +181,7 @@ steps are:
 
    with the factor K below.
 #. A count of 0xFFFF means that a half-period ended before the 32nd edge, a dead or slow carrier
-   (below about 85 kHz). The part fails.
+   (below about 88 kHz). The part fails.
 #. The part passes when G lies between 10 and 40 Hz/uV, the limits of the specification's
    conversion gain.
 #. Lower TEST. The mux returns to the electrodes and SDO and DONE go low.

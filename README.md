@@ -96,7 +96,8 @@ Every row holds at the four crossings (`runs/crossings.txt`, run on 4f82124): co
 | `hakea_tx` | tapered inverters into a 5 pF `cap_mim_m3_1` |
 | `hakea_bias` | mirror bank from IBIAS, power-on reset that waits for the supply to stop rising (slope detector, then a delay from a share of IBIAS), pad pulls |
 | `hakea_core`, `hakea_top` | levels that only instantiate the cells above (and the sequencer in `hakea_top`) |
-| `rtl/sequencer.sv` | self-test sequencer, run in ngspice through `d_cosim` with Verilator |
+| `rtl/sequencer.sv` | self-test sequencer, run in ngspice through `d_cosim` with Verilator, checked by its own Icarus bench and reset test, and taken through the stock OpenROAD flow on sky130hd by `flow/run.sh` |
+| `model/` | Python model of errors and noise, with its parameters from block simulations at the corner |
 
 ## Ports
 
@@ -107,7 +108,7 @@ Every row holds at the four crossings (`runs/crossings.txt`, run on 4f82124): co
 | TX | out | tissue side of the 5 pF coupling capacitor |
 | IBIAS | in | 1 uA reference current sunk into the macro |
 | VTEST | in | tester-forced 1.000 V in test mode |
-| CLK | in | 32 MHz tester clock |
+| CLK | in | 32 MHz tester clock, weak pull-down |
 | RSTN | in | reset and LNA settle, active low, weak pull-up |
 | TEST | in | test-mode request, weak pull-down |
 | SDO, DONE | out | serial counts and end of sequence |
@@ -121,12 +122,28 @@ failed is on the list of open items.
 
 ```
 make chain     # the whole chain at tt, electrode to tissue, printing its figures
-make test      # unit tests, the RTL case, the d_cosim smoke test, and signoff run on every configuration
+make test      # unit tests, lint, the d_cosim smoke test, and signoff run on every configuration
 ```
 
 Both build what they need first: the Verilator library for `d_cosim` under `build/cosim/` and a
 Python venv under `build/venv/`. CI runs `.ci/run`, which calls `make test` and prints
 `signoff/pending` and its wall time.
+
+The model runs a user's own electrode record (two columns, time in s and microvolts) through the
+chain at tt, and prints the detected spikes, and F1 when the true spike times are given (one a
+line). `make model-params` writes its parameters first, from the model bench at tt (about
+6 minutes):
+
+```
+make model-params
+python3 -m model record.txt --params build/model/params_tt.json --truth spikes.txt
+```
+
+The datasheet (`doc/datasheet.rst`) gives the tester procedure for wafer sort, with the factor K
+of the tester formula. K and the other constants of the formula are kept in `meas/tester.toml`,
+which the SDO decoder of the benches reads, and which the datasheet includes.
+`make datasheet-plots` draws its curves, and `make datasheet-results` writes its results table
+from the values that the last `make test` left in `build/signoff/`.
 
 These targets run what CI does not, and write their results to `runs/`, failures included:
 
