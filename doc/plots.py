@@ -47,26 +47,25 @@ def carrier_curve(corners, path):
     save(fig, path)
 
 
-def lna_gain(corners, path):
+def spectrum(corners, path, curve, label, band=None):
+    """One log-log curve a corner, from curve(parameters) giving frequencies and values."""
     fig, axes = figure()
     for name, parameters in corners:
-        axes.loglog(parameters.lna_frequency, numpy.abs(parameters.lna_gain), label=name)
+        axes.loglog(*curve(parameters), label=name)
+    if band:
+        axes.axvspan(*band, alpha=0.08)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("LNA gain behind the electrode")
+    axes.set_ylabel(label)
     axes.legend()
     save(fig, path)
 
 
-def input_noise(corners, path):
-    fig, axes = figure()
-    for name, parameters in corners:
-        density = numpy.sqrt(parameters.noise_density) * 1e9
-        axes.loglog(parameters.noise_frequency, density, label=name)
-    axes.axvspan(300, 6000, alpha=0.08)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (nV/sqrt(Hz))")
-    axes.legend()
-    save(fig, path)
+def lna_gain(parameters):
+    return parameters.lna_frequency, numpy.abs(parameters.lna_gain)
+
+
+def input_noise(parameters):
+    return parameters.noise_frequency, numpy.sqrt(parameters.noise_density) * 1e9
 
 
 def read_electrode(path):
@@ -106,8 +105,9 @@ def main(argv=None):
                 raise ParamError(f"{pair!r} is not CORNER=PATH")
             corners.append((name, load(path)))
         carrier_curve(corners, os.path.join(arguments.out, "carrier_curve.png"))
-        lna_gain(corners, os.path.join(arguments.out, "lna_gain.png"))
-        input_noise(corners, os.path.join(arguments.out, "input_noise.png"))
+        spectrum(corners, os.path.join(arguments.out, "lna_gain.png"), lna_gain, "LNA gain behind the electrode")
+        spectrum(corners, os.path.join(arguments.out, "input_noise.png"), input_noise,
+                 "input noise (nV/sqrt(Hz))", band=(300, 6000))
         electrode_gain(arguments.electrode, os.path.join(arguments.out, "electrode_gain.png"))
     except ParamError as error:
         print(f"plots: {error}", file=sys.stderr)
