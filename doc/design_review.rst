@@ -85,8 +85,9 @@ Each finding below is kept with the test or run that now covers it.
    * - DR12
      - Recovery from a large artefact takes about 3 s at ss_cold, and no row covers it.
      - minor
-     - RSTN doubles as a settle input for blanking.
-     - the datasheet (not written yet) and the model's record (not built yet)
+     - RSTN doubles as a settle input for blanking, which the datasheet describes.
+     - own row ``artefact_recovery`` (see DR18), the datasheet's normal operation, and the
+       model's record, which carries a slow wave of 1 mV at 2 Hz (``spike_f1``)
    * - R13
      - Holding the common-mode sense node at its reference during settle opens the common-mode
        loop, so a current mismatch drives the outputs to a rail, and the sense capacitors keep

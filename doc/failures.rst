@@ -249,5 +249,10 @@ Test mode
   transient 95.59, while at tt and ff_hot the two agree within 0.3 %. The .ac curve at ss_cold
   falls by 2 % between 42 Hz and 1 kHz, although the low-pass corner is 14.2 kHz. The
   conversion gain row uses .ac, and the test-mode counts and the chain bench follow the transient,
-  so the test-mode error is 2.0 % at ss_cold against 0.05 % at the other corners. The cause is not
-  found yet.
+  so the test-mode error is 2.0 % at ss_cold against 0.05 % at the other corners. The operating
+  point is the likely cause. At exactly 20 C and 1.7 V ngspice's dynamic gmin stepping fails, and
+  the point it then reaches gives an LNA gain of 91.85, while fresh runs at 15, 17.5, 22.5 and
+  25 C give 93.84, 93.87, 93.48 and 93.35 (model bench decks). The whole-macro transient implies
+  about 93.2. The ss_cold conversion gain of the gain bench (18.33 Hz/uV) is then about 2 % low,
+  which no limit is near, and the model's gain error at ss_cold (1.4 %) comes mostly from it. It is
+  not mended yet.
