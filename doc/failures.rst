@@ -256,3 +256,18 @@ Test mode
   about 93.2. The ss_cold conversion gain of the gain bench (18.33 Hz/uV) is then about 2 % low,
   which no limit is near, and the model's gain error at ss_cold (1.4 %) comes mostly from it. It is
   not mended yet.
+
+Model
+-----
+
+- **The receiver made its own noise.** Crossing times interpolated on straight lines between the
+  4 MHz samples of the carrier added about 4 uVrms at the input. The crossings are now placed on
+  the analytic phase of the band-passed carrier, behind a steep band-pass that removes the
+  720 kHz harmonic, and the receiver's own noise is about 0.01 uV.
+- **Spikes set their own threshold.** With 200 units of about 1 ms in a quarter second the spikes
+  fill most of the record, the median absolute value read 54 uV even without chain noise, and F1
+  fell to 0.39 (0.87 at 100). The record holds 50 units, 200 a second over four units.
+- **The LNA's gain scattered with the operating point.** At tt, runs at 1.75 to 1.85 V gave 96.40,
+  95.81, 96.29, 95.03 and 95.70, and an operating point solved after earlier runs in the same deck
+  was 1.3 % off. Each condition of the model's block decks now starts from a reset circuit, and
+  the supply part of the gain drift is within that scatter.
