@@ -22,6 +22,10 @@ class ResultsTable(unittest.TestCase):
         spread = lines.index("* - spread")
         self.assertEqual(lines[spread + 1], "- at most 30 mV/V")
 
+    def test_markdown_row(self):
+        text = results.markdown([(case("rows.toml"), case("values.csv"))])
+        self.assertIn("| gain | 10 to 40 Hz/uV | 21.5 | 18.25 |  | extracted core |", text.splitlines())
+
     def test_sample_range_in_both_orders(self):
         for name in ("values.csv", "reversed.csv"):
             values = results.read_values(case(name))
