@@ -95,11 +95,21 @@ Operating conditions
 
 IBIAS sets every current in the macro, and the conversion gain follows it. Its noise reaches the
 input mostly through the transconductor's bias line, which is low-passed on chip. The chain noise
-bench gives 0.023 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt, so
-a reference with up to 20 pA/sqrt(Hz) of white noise between 300 Hz and 6 kHz adds under 1 uVrms.
+bench gives 0.023 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt in the
+CI run below, so a reference with up to 20 pA/sqrt(Hz) of white noise between 300 Hz and 6 kHz
+adds under 1 uVrms.
 
 Results
 -------
+
+Every figure below comes from the CI run (``.ci/run``) on a clean clone of commit fee0a6d, which
+ended in SIGNOFF PASS for the chain and for both drawn cells. The view column says what each
+bench simulates. A blank corner is not run in CI: the self-test at ss_cold and ff_hot is recorded
+by ``make selftest-corners`` (21.51, 19.10 and 23.46 Hz/uV at tt, ss_cold and ff_hot on 4f82124,
+before K was set, which is 21.08, 18.73 and 23.00 with K applied), and the slow ramp by
+``make startup-corners`` (0 us at both). The noise rows are ``.noise`` estimates. The
+sequencer's slacks are the worse of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+corners, routed on sky130hd at 32 MHz with a 5 % derate.
 
 .. include:: results.rst
 
@@ -138,8 +148,9 @@ Gain and electrode capacitance
 ------------------------------
 
 The two 10 pF input capacitors of each LNA input form a divider with the electrode's own
-capacitance, so the gain depends on the electrode. The noise bench at tt gives the LNA gain at
-1 kHz as 98.2 from an ideal source, 96.3 behind 1 nF and 81.9 behind 100 pF. The conversion gain
+capacitance, so the gain depends on the electrode. The noise bench at tt (``make
+datasheet-plots``) gives the LNA gain at 1 kHz as 98.2 from an ideal source, 96.3 behind 1 nF and
+81.9 behind 100 pF. The conversion gain
 scales in the same ratio. Every gain figure in this datasheet assumes the 1 nF electrode of the
 specification, and so does the factor K of the tester formula.
 
@@ -148,8 +159,9 @@ Normal operation
 
 The power-on reset holds the LNA's settle switches closed and the sequencer in reset until the
 supply has stopped rising and a short delay from a share of IBIAS has passed. The release comes
-150 to 190 us after the end of a 10 ms ramp and 290 to 335 us after a 20 us ramp. The chain is
-then within 20 mV and 2% of its operating point (startup rows).
+150 to 190 us after the end of a 10 ms ramp and 290 to 335 us after a 20 us ramp (start-up
+benches at the three corners). The chain is then within 20 mV and 2 % of its operating point, at
+most 18.8 us after the end of a 20 us ramp (``startup``).
 
 RSTN low does the same as the power-on reset: it closes the settle switches, which tie each LNA
 input gate to its output or bias line, and resets the sequencer. A tester can use it to settle the

@@ -231,6 +231,14 @@ Run time
   100 ns steps across the tissue node's 10 ns edges, with trapezoidal ringing, and the demodulated
   periods scattered (``period_ratio_min`` 0.943, gain 20.70 Hz/uV). Fixed by a 20 ns step in the
   chain bench, which gives 20.945 Hz/uV against 20.953 at 10 ns and takes 495 s.
+- **Open: CI took 2899 s with the model and the test-mode bench in.** On fee0a6d every row
+  passed, but the run is over the 30 minutes that CI aims at. The model adds 566 s a corner, the
+  test-mode bench 262 to 320 s, and the planted faults 486 s after the rows. The machine also ran
+  about half again slower than before (self-test 1532 s against 768 s on 4f82124). signoff starts
+  the benches in the order of the locked rows, so the self-test, the longest run, started only
+  666 s in, behind the 30 supply samples. The supply bench's four transients were shortened from
+  110 to 80 us for that run. Shorter sweeps in the gain, test-mode and model benches are the next
+  step, and have not been tried.
 - **An analog CLK pad tripled the self-test.** With the tester clock driven through a dac_bridge
   onto an analog CLK node with a transistor pull-down, 0.4 ms of the self-test ran over 7 minutes
   against 123 s with the digital clock, before it was stopped. CLK therefore stays an event-driven
