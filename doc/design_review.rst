@@ -183,4 +183,4 @@ Each finding below is kept with the test or run that now covers it.
        the chain bench sets a 20 ns step so that it does not step over the tissue's edges.
      - CI wall time printed by ``.ci/run``: 1187 s on a clean clone of 4f82124, longest run
        the self-test at 768 s. With the model and the test-mode bench in, 2899 s on fee0a6d,
-       over the aim (``doc/failures.rst``, run time)
+       over the aim (Design failures, Run time)
