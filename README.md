@@ -132,7 +132,8 @@ Every row holds at the four crossings (`runs/crossings.txt`, run on 4f82124): co
 
 ## Getting started
 
-The project needs, on the machine: ngspice 45 with XSPICE, Verilator, Icarus Verilog, the SKY130A kit
+The project needs, on the machine: ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic,
+KLayout, netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130A kit
 under `$PDK_ROOT`, Python 3.11 with venv, and `signoff`, the project's sign-off command. Only a last
 line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items.
