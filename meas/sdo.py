@@ -153,6 +153,14 @@ def value_at(changes, time):
     return value
 
 
+def transitions(changes, before, after):
+    """Times at which a one-bit signal's value goes from before to after."""
+    return [
+        time for (time, value), (_, previous) in zip(changes[1:], changes[:-1])
+        if previous == before and value == after
+    ]
+
+
 def decode_counts(changes):
     """Return the four counts from CLK, SDO and DONE value changes.
 
@@ -164,10 +172,7 @@ def decode_counts(changes):
     sdo = changes["sdo"]
     done = changes["done"]
 
-    rises = [
-        time for (time, value), (_, previous) in zip(done[1:], done[:-1])
-        if value == "1" and previous == "0"
-    ]
+    rises = transitions(done, "0", "1")
     if not done or done[0][1] != "0":
         raise SdoError("DONE does not start low")
     if len(rises) != 1:
@@ -176,10 +181,7 @@ def decode_counts(changes):
     if any(value != "1" for time, value in done if time > done_time):
         raise SdoError("DONE does not stay high")
 
-    falls = [
-        time for (time, value), (_, previous) in zip(clock[1:], clock[:-1])
-        if value == "0" and previous == "1" and time < done_time
-    ]
+    falls = [time for time in transitions(clock, "1", "0") if time < done_time]
     if len(falls) < FRAME_BITS + 1:
         raise SdoError(f"only {len(falls)} falling CLK edges before DONE")
     samples = falls[-FRAME_BITS:]

@@ -101,7 +101,7 @@ def select_pwl(states, supply, edge=SELECT_EDGE):
 
 
 def done_rise(done):
-    rises = [time for (time, value), (_, previous) in zip(done[1:], done[:-1]) if value == "1" and previous == "0"]
+    rises = sdo.transitions(done, "0", "1")
     if len(rises) != 1:
         raise TestModeError(f"DONE rises {len(rises)} times, expected once")
     return rises[0]
