@@ -3,13 +3,11 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy
 
-from meas import sdo
+from meas import sdo, spice
 from meas.linefit import FitError, best_line
 from meas.periods import PeriodError
 from meas.steps import SHORT, STEP_NEG, STEP_POS, StepError, steps
@@ -171,21 +169,6 @@ def gain_error_pct(tester_gain, swept):
 
 
 # RUNS
-SPICE_FAILURES = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|"
-    r"cannot open|undefined parameter|too (few|many) parameters|non-increasing|transient op finished", re.I | re.M)
-
-
-def run(command, log, cwd):
-    with open(log, "w", encoding="ascii", errors="replace") as handle:
-        done = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, check=False)
-    with open(log, encoding="ascii", errors="replace") as handle:
-        text = handle.read()
-    if done.returncode != 0:
-        raise TestModeError(f"{command[0]} exited with {done.returncode}; see {log}:\n{text[-2000:]}")
-    return text
-
-
 def simulate_transistors(folder, header, netlist, select, end):
     deck = os.path.join(folder, "testmode.sp")
     lines = ["hakea-probe test mode on transistors", f'.include "{header}"', f'.include "{netlist}"', ".control"]
@@ -194,11 +177,7 @@ def simulate_transistors(folder, header, netlist, select, end):
     lines += [f"set run_end = {end:.12e}", ".endc", f'.include "{DECK}"', ".end"]
     with open(deck, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
-    log = os.path.join(folder, "ngspice.log")
-    text = run(["ngspice", "-b", deck], log, folder)
-    failure = SPICE_FAILURES.search(text)
-    if failure:
-        raise TestModeError(f"ngspice: {failure.group(0).strip()}; see {log}")
+    spice.simulate(deck, os.path.join(folder, "ngspice.log"), folder)
 
 
 def simulate_sequencer(folder, record, table=None):
@@ -206,7 +185,7 @@ def simulate_sequencer(folder, record, table=None):
     if table:
         command.append(f"+table={table}")
     name = os.path.splitext(os.path.basename(record))[0]
-    run(command, os.path.join(folder, f"{name}.log"), folder)
+    spice.run(command, os.path.join(folder, f"{name}.log"), folder)
     return read_record(record)
 
 
@@ -226,7 +205,7 @@ def main(argv=None):
         tester = sdo.read_tester()
 
         # SELECT TIMES FROM THE SEQUENCER
-        run(["iverilog", "-g2012", "-o", os.path.join(folder, "testmode.vvp"), *TESTBENCH],
+        spice.run(["iverilog", "-g2012", "-o", os.path.join(folder, "testmode.vvp"), *TESTBENCH],
             os.path.join(folder, "iverilog.log"), ROOT)
         schedule = simulate_sequencer(folder, os.path.join(folder, "schedule.vcd"))
         states = select_states(schedule["sel1"], schedule["sel0"])
@@ -255,7 +234,7 @@ def main(argv=None):
             print(f"count{index} = {count}")
         tester_gain = sdo.gain_hz_per_uv(counts, tester)
         error = gain_error_pct(tester_gain, swept)
-    except (TestModeError, sdo.SdoError, WaveError, StepError, PeriodError, FitError) as error:
+    except (TestModeError, spice.SpiceError, sdo.SdoError, WaveError, StepError, PeriodError, FitError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
 

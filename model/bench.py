@@ -3,12 +3,11 @@
 import json
 import math
 import os
-import subprocess
 import sys
-import time
 
 import numpy
 
+from meas import spice
 from meas.demod import DemodError, instantaneous_frequency, tone
 from meas.linefit import FitError, best_line
 from meas.periods import PeriodError
@@ -50,15 +49,10 @@ def simulate(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    start = time.monotonic()
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        code = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    seconds = time.monotonic() - start
-    with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
-        errors = [line.strip() for line in log if line.lstrip().lower().startswith(("error", "pperror"))]
-    if code != 0 or errors:
-        raise BenchError(f"{name}.sp: ngspice exited with {code}" + (f", {errors[0]}" if errors else ""))
-    return seconds
+    try:
+        return spice.simulate(path, os.path.join(folder, f"{name}.log"), folder)
+    except spice.SpiceError as error:
+        raise BenchError(f"{name}.sp: {error}") from None
 
 
 # READING THE RUNS
