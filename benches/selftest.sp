@@ -14,15 +14,17 @@ Vvtest vtest_s 0 dc 1.0 pwl(0 0 {tramp} 1.0)
 Rvtest vtest_s vtest 50
 
 * TESTER CLOCK
-* A digital oscillator, because 64 000 analog clock edges would cost far more time points than the circuit.
-Vclk clk_control 0 0
-Aclk clk_control clk tester_clock
-.model tester_clock d_osc cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=10p fall_delay=10p
+* 32 MHz from a gate that feeds back on itself through its own delay. Its edges are events of their
+* own, whereas a d_osc toggles at most once an analog step and so held the step below half a clock
+* period.
+Aclk_enable [clk_hold] tester_clock_hold
+.model tester_clock_hold d_source input_file="$ROOT/benches/tester_start.txt"
+Aclk [clk clk_hold] clk tester_clock
+.model tester_clock d_nor rise_delay=15.625n fall_delay=15.625n
 
 .control
 save xdut.outp xdut.outn xdut.sel1 xdut.sel0 vdd
-tran 10n 2.6m uic
+tran 50n 2.6m uic
 eprvcd clk xdut.sdo_d xdut.done_d > selftest.vcd
 wrdata steps.txt v(xdut.outp)-v(xdut.outn) v(xdut.sel1) v(xdut.sel0)
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
