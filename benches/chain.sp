@@ -16,11 +16,11 @@ Rbias vdd ibias 1g
 save tissue xdut.outp xdut.outn
 * The tissue node follows each carrier edge through 2 kOhm and the 5 pF output capacitor in about
 * 10 ns. Longer steps would step over an edge and scatter the demodulated periods.
-tran 20n 2.5m
+tran 20n 1.22m
 wrdata tissue.txt v(tissue)
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
-meas tran lna_cm_v avg lna_cm from=0.5m to=2.5m
+meas tran lna_cm_v avg lna_cm from=0.2m to=1.22m
 let lna_diff = v(xdut.outp) - v(xdut.outn)
-meas tran lna_out_pp pp lna_diff from=0.5m to=2.5m
+meas tran lna_out_pp pp lna_diff from=0.2m to=1.22m
 .endc
 .end

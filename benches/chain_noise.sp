@@ -148,12 +148,12 @@ while k < 5
   let v_ctl[k] = v(ictl_ring)
   let v_nbr[k] = v(xring.nbr)
   destroy all
-  tran 50n 220u
+  tran 50n 60u
   let level = v(vdd)[0] / 2
   * The slow ring node, not the carrier, gives the edge times: interpolated on a nanosecond
   * edge at this step they scatter by tens of nanoseconds.
-  meas tran period trig v(xring.n3) val=$&level rise=5 targ v(xring.n3) val=$&level rise=45
-  let carrier_hz[k] = 40 / period
+  meas tran period trig v(xring.n3) val=$&level rise=3 targ v(xring.n3) val=$&level rise=13
+  let carrier_hz[k] = 10 / period
   destroy all
   let k = k + 1
 end

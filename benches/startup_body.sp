@@ -19,7 +19,8 @@ save xdut.outp xdut.outn xdut.xcore.xvco.n3
 let ramp_end = @VDD[pwl][2]
 let ibias_end = @Ibias[pwl][4]
 let settle_from = ramp_end
-let record = 1.5e-3
+* The record ends 100 us past the 1000 us limit, so a run that never settles reads over it.
+let record = 1.1e-3
 if ibias_end > ramp_end
   let settle_from = ibias_end
 end

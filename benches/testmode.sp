@@ -83,7 +83,7 @@ while k < 9
   let core_v = input_v * lna_gain
   alter vcp dc = $&cm + $&core_v / 2
   alter vcn dc = $&cm - $&core_v / 2
-  tran 50n 100u
+  tran 50n 50u
   wrdata curve_{$&k}.txt v(carrier2) v(xcore2.xvco.n3)
   echo "$&input_v curve_{$&k}.txt" >> sweep.txt
   destroy all
