@@ -1,5 +1,7 @@
 """Batch runs of ngspice and the other simulators that the command benches call."""
 
+import math
+import os
 import re
 import subprocess
 import time
@@ -11,6 +13,10 @@ FAILURES = re.compile(
 
 
 class SpiceError(RuntimeError):
+    pass
+
+
+class FigureError(ValueError):
     pass
 
 
@@ -33,3 +39,41 @@ def simulate(deck, log, cwd):
     if failure:
         raise SpiceError(f"ngspice: {failure.group(0).strip()}; see {log}")
     return time.monotonic() - start
+
+
+def simulate_bench(folder, name, header, netlist, bench, variables=None):
+    """Run a bench deck in the corner's header and cells, with its control variables set first.
+
+    The bench holds no title line of its own. Each variable is set as a string, because $& prints
+    a vector to six digits only.
+    """
+    deck = os.path.join(folder, f"{name}.sp")
+    lines = [f"hakea-probe {name}", f'.include "{header}"', f'.include "{netlist}"', ".control"]
+    lines += [f'set {key} = "{value}"' for key, value in (variables or {}).items()]
+    lines += [".endc", f'.include "{bench}"', ".end"]
+    with open(deck, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return simulate(deck, os.path.join(folder, f"{name}.log"), folder)
+
+
+def read_figures(path, names):
+    """Values of the named figures from lines of a name and a number."""
+    figures = {}
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise FigureError(f"{path}: {error}") from None
+    for fields in lines:
+        if len(fields) != 2 or fields[0] in figures:
+            raise FigureError(f"{path}: line {' '.join(fields)!r} is not a new name and a number")
+        try:
+            figures[fields[0]] = float(fields[1])
+        except ValueError:
+            raise FigureError(f"{path}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(figures[fields[0]]):
+            raise FigureError(f"{path}: {fields[0]} is {fields[1]}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+    return figures

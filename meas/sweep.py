@@ -51,6 +51,17 @@ def measure(points, skip):
     return numpy.array(inputs), numpy.array(frequencies), min(ratios)
 
 
+def sweep_figures(points, skip):
+    """Conversion gain in Hz/uV, linearity in % of span, rest carrier and worst period ratio."""
+    inputs, frequencies, ratio = measure(points, skip)
+    slope, _, linearity = best_line(inputs, frequencies)
+    rest = numpy.abs(inputs).argmin()
+    if inputs[rest] != 0:
+        raise WaveError("no sweep point at zero input for the rest carrier")
+    return {"conversion_hz_per_uv": slope * 1e-6, "linearity_pct": linearity,
+            "rest_khz": frequencies[rest] / 1e3, "period_ratio_min": ratio}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("index", help="lines of input (V, referred to the LNA input) and record of carrier and last ring node")
@@ -58,20 +69,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        inputs, frequencies, ratio = measure(read_index(arguments.index), arguments.skip)
-        slope, _, linearity = best_line(inputs, frequencies)
+        figures = sweep_figures(read_index(arguments.index), arguments.skip)
     except (WaveError, PeriodError, FitError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    rest = numpy.abs(inputs).argmin()
-    if inputs[rest] != 0:
-        print("sweep: no point at zero input for the rest carrier", file=sys.stderr)
-        return 1
-
-    print(f"conversion_hz_per_uv = {slope * 1e-6:.6g}")
-    print(f"linearity_pct = {linearity:.6g}")
-    print(f"rest_khz = {frequencies[rest] / 1e3:.7g}")
-    print(f"period_ratio_min = {ratio:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
     return 0
 
 

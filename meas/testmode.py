@@ -25,36 +25,12 @@ LNA_FIGURES = ("lna_cm_v", "lna_gain_1k", "lna_gain_ideal_1k", "lna_gain_100p_1k
 TABLE_STEP = 0.2e-6              # s, rows of the carrier table
 RECORD_TAIL = 2e-6               # s of transistor record after DONE
 SELECT_EDGE = 1e-9               # s, rise and fall of the select lines
-SWEEP_SKIP = 5                   # ring edges left out at the start of each sweep point
+SWEEP_SKIP = 3                   # ring edges left out at the start of each sweep point
 FULL_SCALE = 1e-3                # V at the LNA input that the conversion gain is fitted over
 
 
 class TestModeError(ValueError):
     pass
-
-
-# RESULT FILES
-def read_figures(path, names):
-    """Values of the named figures from lines of a name and a number."""
-    figures = {}
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise TestModeError(f"{path}: {error}") from None
-    for fields in lines:
-        if len(fields) != 2 or fields[0] in figures:
-            raise TestModeError(f"{path}: line {' '.join(fields)!r} is not a new name and a number")
-        try:
-            figures[fields[0]] = float(fields[1])
-        except ValueError:
-            raise TestModeError(f"{path}: {fields[1]!r} is not a number") from None
-        if not math.isfinite(figures[fields[0]]):
-            raise TestModeError(f"{path}: {fields[0]} is {fields[1]}")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise TestModeError(f"{path}: no {', '.join(missing)}")
-    return figures
 
 
 # SEQUENCER RECORD
@@ -170,14 +146,10 @@ def gain_error_pct(tester_gain, swept):
 
 # RUNS
 def simulate_transistors(folder, header, netlist, select, end):
-    deck = os.path.join(folder, "testmode.sp")
-    lines = ["hakea-probe test mode on transistors", f'.include "{header}"', f'.include "{netlist}"', ".control"]
-    for name, points in zip(("sel1_pwl", "sel0_pwl"), select):
-        lines.append(f'set {name} = "' + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + '"')
-    lines += [f"set run_end = {end:.12e}", ".endc", f'.include "{DECK}"', ".end"]
-    with open(deck, "w", encoding="ascii") as handle:
-        handle.write("\n".join(lines) + "\n")
-    spice.simulate(deck, os.path.join(folder, "ngspice.log"), folder)
+    variables = {name: " ".join(f"{time:.12e} {level:.6g}" for time, level in points)
+                 for name, points in zip(("sel1_pwl", "sel0_pwl"), select)}
+    variables["run_end"] = f"{end:.12e}"
+    spice.simulate_bench(folder, "testmode", header, netlist, DECK, variables)
 
 
 def simulate_sequencer(folder, record, table=None):
@@ -215,7 +187,7 @@ def main(argv=None):
         # TRANSISTORS
         select = select_pwl(states, arguments.supply)
         simulate_transistors(folder, arguments.header, arguments.netlist, select, end)
-        lna = read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
+        lna = spice.read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
         time, (output, inputs, sel1, sel0) = read_wrdata(os.path.join(folder, "step.txt"), columns=4)
         step_pos, step_neg, step_gain = step_response(time, output, inputs, sel1, sel0, arguments.supply)
         sweep_inputs, frequencies, _ = measure(read_index(os.path.join(folder, "sweep.txt")), SWEEP_SKIP)
@@ -234,7 +206,7 @@ def main(argv=None):
             print(f"count{index} = {count}")
         tester_gain = sdo.gain_hz_per_uv(counts, tester)
         error = gain_error_pct(tester_gain, swept)
-    except (TestModeError, spice.SpiceError, sdo.SdoError, WaveError, StepError, PeriodError, FitError) as error:
+    except (TestModeError, spice.SpiceError, spice.FigureError, sdo.SdoError, WaveError, StepError, PeriodError, FitError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
 

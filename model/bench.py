@@ -22,7 +22,7 @@ PARAMETER_FILE = "model_params.json"
 # The chain has settled from its operating point well before this, and the window still holds
 # a whole period of the tone.
 CHAIN_START_S = 0.15e-3
-SWEEP_SKIP = 5
+SWEEP_SKIP = 3
 DRIFT_SKIP = 3
 
 
@@ -190,7 +190,7 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         runs = (
             ("noise", "hakea-probe model: whole-chain input noise", "chain_noise.sp", decks.NOISE),
-            ("blocks", "hakea-probe model: LNA curves and carrier curves", "gain.sp",
+            ("blocks", "hakea-probe model: LNA curves and carrier curves", "model_blocks.sp",
              decks.blocks(env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])),
             ("chain", "hakea-probe model: whole macro with a tone at the electrodes", "chain.sp", decks.CHAIN),
         )

@@ -8,7 +8,7 @@ from unittest import mock
 
 import numpy
 
-from meas import sdo, testmode
+from meas import sdo, spice, testmode
 from meas.steps import SHORT, STEP_NEG, STEP_POS, StepError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -40,25 +40,25 @@ class FiguresTest(unittest.TestCase):
             path = os.path.join(folder, "lna.txt")
             with open(path, "w", encoding="ascii") as handle:
                 handle.write(text)
-            return testmode.read_figures(path, names)
+            return spice.read_figures(path, names)
 
     def test_known_figures(self):
         figures = self.read("lna_cm_v 0.90284\nlna_gain_1k 96.2876\n")
         self.assertEqual(figures, {"lna_cm_v": 0.90284, "lna_gain_1k": 96.2876})
 
     def test_missing_figure_fails(self):
-        with self.assertRaises(testmode.TestModeError):
+        with self.assertRaises(spice.FigureError):
             self.read("lna_cm_v 0.90284\n")
 
     def test_garbled_line_fails(self):
         for text in ("lna_cm_v 0.9\nlna_gain_1k 96.2 extra\n", "lna_cm_v 0.9\nlna_gain_1k nine\n",
                      "lna_cm_v 0.9\nlna_gain_1k nan\n", "lna_cm_v 0.9\nlna_gain_1k 96\nlna_gain_1k 97\n"):
-            with self.subTest(text), self.assertRaises(testmode.TestModeError):
+            with self.subTest(text), self.assertRaises(spice.FigureError):
                 self.read(text)
 
     def test_missing_file_fails(self):
-        with self.assertRaises(testmode.TestModeError):
-            testmode.read_figures(os.path.join(CASES, "no_such_figures.txt"), ["lna_gain_1k"])
+        with self.assertRaises(spice.FigureError):
+            spice.read_figures(os.path.join(CASES, "no_such_figures.txt"), ["lna_gain_1k"])
 
 
 class ScheduleTest(unittest.TestCase):

@@ -1,0 +1,25 @@
+* LNA band of the gain bench, on the chain from the electrodes to the transconductor. meas.gain
+* runs it in the corner's header and cells, before the core sweep.
+.param sig_ac=1
+VDD vdd 0 {vdd}
+.include lna_fixture.sp
+
+.control
+save outp outn
+op
+let lna_cm_v = (v(outp) + v(outn)) / 2
+echo "lna_cm_v $&lna_cm_v" > band.txt
+
+* LNA BAND
+ac dec 40 0.01 1meg
+let gain = mag(v(outp) - v(outn))
+meas ac lna_gain_1k find gain at=1k
+meas ac gain_mid max gain
+let edge = gain_mid / sqrt(2)
+meas ac highpass_hz when gain=edge rise=1
+meas ac lowpass_hz when gain=edge fall=1
+let lowpass_khz = lowpass_hz / 1000
+echo "lna_gain_1k $&lna_gain_1k" >> band.txt
+echo "highpass_hz $&highpass_hz" >> band.txt
+echo "lowpass_khz $&lowpass_khz" >> band.txt
+.endc

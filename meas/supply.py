@@ -1,0 +1,88 @@
+"""Supply sensitivity at 50 Hz, input-referred: the LNA's 50 Hz response on the chain to the transconductor, and the static slopes of a driven core alone."""
+
+import argparse
+import os
+import sys
+
+from meas import spice
+from meas.periods import PeriodError, carrier_edges, fitted_frequency, period_ratio_min
+from meas.sweep import CARRIER_SWING
+from meas.wave import WaveError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LNA_DECK = os.path.join(ROOT, "benches", "supply_lna.sp")
+CORE_DECK = os.path.join(ROOT, "benches", "supply_core.sp")
+LNA_FIGURES = ("lna_cm_v", "outp_v", "outn_v", "supply_diff_re", "supply_diff_im",
+               "supply_cm_re", "supply_cm_im", "lna_gain_50")
+DELTA_INPUT_V = 0.02
+DELTA_SUPPLY_V = 0.05
+# The ring starts from one side, and its first period runs about 3 % short.
+SKIP = 2
+
+
+def carrier(path):
+    """Frequency fitted over the last ring node's edges, and the carrier's worst period ratio."""
+    time, (output, ring) = read_wrdata(path, columns=2)
+    frequency = fitted_frequency(carrier_edges(time, ring, SKIP))
+    return frequency, period_ratio_min(carrier_edges(time, output, SKIP, min_swing=CARRIER_SWING))
+
+
+def compose(lna, frequencies):
+    """Input-referred supply sensitivity and its parts in mV/V, from the LNA and the core slopes.
+
+    The LNA's differential and common-mode outputs per volt of supply move the carrier through
+    the core's slopes, with their phases, and the supply moves the core directly.
+    """
+    rest, differential, common, supply = frequencies
+    slope_diff = (differential - rest) / DELTA_INPUT_V
+    slope_cm = (common - rest) / DELTA_INPUT_V
+    slope_supply = (supply - rest) / DELTA_SUPPLY_V
+    conversion = abs(slope_diff) * lna["lna_gain_50"]
+    if not conversion > 0:
+        raise PeriodError("the carrier does not move with the differential input")
+    diff_term = slope_diff * complex(lna["supply_diff_re"], lna["supply_diff_im"])
+    cm_term = slope_cm * complex(lna["supply_cm_re"], lna["supply_cm_im"])
+    total = diff_term + cm_term + slope_supply
+    return {
+        "slope_diff": slope_diff,
+        "slope_cm": slope_cm,
+        "slope_supply": slope_supply,
+        "input_mv_per_v": 1e3 * abs(total) / conversion,
+        "lna_diff_mv_per_v": 1e3 * abs(diff_term) / conversion,
+        "lna_cm_mv_per_v": 1e3 * abs(cm_term) / conversion,
+        "core_mv_per_v": 1e3 * abs(slope_supply) / conversion,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' subcircuits")
+    arguments = parser.parse_args(argv)
+    for name in ("folder", "header", "netlist"):
+        if getattr(arguments, name) is None:
+            parser.error(f"no --{name}, and no SIGNOFF_ variable for it")
+    folder = arguments.folder
+
+    try:
+        spice.simulate_bench(folder, "lna", arguments.header, arguments.netlist, LNA_DECK)
+        lna = spice.read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
+        variables = {"outp_v": f"{lna['outp_v']:.9g}", "outn_v": f"{lna['outn_v']:.9g}"}
+        spice.simulate_bench(folder, "core", arguments.header, arguments.netlist, CORE_DECK, variables)
+        runs = [carrier(os.path.join(folder, f"carrier_{index}.txt")) for index in range(4)]
+        figures = {"lna_cm_v": lna["lna_cm_v"], "lna_gain_50": lna["lna_gain_50"],
+                   "carrier_khz": runs[0][0] / 1e3}
+        figures.update(compose(lna, [frequency for frequency, _ in runs]))
+        figures["period_ratio_min"] = min(ratio for _, ratio in runs)
+    except (spice.SpiceError, spice.FigureError, WaveError, PeriodError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
