@@ -14,6 +14,8 @@ from test_meas import fm_square, write
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PARAMS = os.path.join(CASES, "model_params.json")
+SLOPED = os.path.join(CASES, "model_params_sloped.json")
+RUNS = os.path.join(CASES, "model")
 
 
 def table():
@@ -97,6 +99,34 @@ class ParamsTest(unittest.TestCase):
             data[group][key] = value
             with self.subTest(key=key), self.assertRaises(ParamError):
                 Parameters(data)
+
+
+class SlopedCaseTest(unittest.TestCase):
+    # 1/f noise of 1e-9 V^2 at 1 Hz, and an LNA gain of 100 that lags by 30 degrees everywhere
+    def setUp(self):
+        self.params = load(SLOPED)
+        self.count = int(0.05 * chain.RATE)
+
+    def test_noise_falls_as_one_over_f(self):
+        numpy.testing.assert_allclose(self.params.noise_at(numpy.array([10, 300, 6000, 1e5])),
+                                      [1e-10, 1e-9 / 300, 1e-9 / 6000, 1e-14], rtol=1e-9)
+        self.assertAlmostEqual(signals.band_rms(self.params.noise_at, 300, 6000) / numpy.sqrt(1e-9 * numpy.log(20)), 1, places=6)
+
+    def test_tone_lags_through_the_chain(self):
+        time = numpy.arange(self.count) / chain.RATE
+        amplitude = 200e-6
+        grid, recovered = chain.run(self.params, amplitude * numpy.sin(2 * numpy.pi * 1000 * time))
+        in_phase, quadrature = tone(*middle(grid, recovered), 1000)
+        self.assertAlmostEqual(in_phase / amplitude, numpy.cos(numpy.pi / 6), delta=0.01)
+        self.assertAlmostEqual(quadrature / amplitude, -0.5, delta=0.01)
+
+    def test_noise_through_the_chain(self):
+        count = int(0.1 * chain.RATE)
+        noise = signals.coloured_noise(self.params.noise_at, count, chain.RATE, numpy.random.default_rng(1))
+        grid, recovered = chain.run(self.params, noise)
+        band = signals.band_pass(recovered, chain.OUTPUT_RATE, 300, 6000, 4)
+        _, kept = middle(grid, band)
+        self.assertAlmostEqual(numpy.std(kept) / numpy.sqrt(1e-9 * numpy.log(20)), 1, delta=0.05)
 
 
 class SignalsTest(unittest.TestCase):
@@ -250,6 +280,117 @@ class BenchTest(unittest.TestCase):
                     gain.write("96.0\n")
             with self.assertRaises(bench.BenchError):
                 bench.drift(folder, "cold", "hot", 5)
+
+
+class ExtractionTest(unittest.TestCase):
+    # The runs in tests/cases/model are written by generate.py there
+    @classmethod
+    def setUpClass(cls):
+        cls.table = bench.parameters(RUNS, "tt", 1.8, 37)
+        cls.params = Parameters(cls.table)
+
+    def test_noise_density_is_squared(self):
+        # 40 nV/rtHz flat
+        noise = self.table["noise"]
+        self.assertEqual(noise["frequency_hz"], [1, 10, 100, 1e3, 1e4, 1e5, 1e6, 2e6])
+        for density in noise["density_v2_per_hz"]:
+            self.assertAlmostEqual(density / 1.6e-15, 1, places=9)
+
+    def test_lna_real_and_imaginary_parts(self):
+        lna = self.table["lna"]
+        self.assertEqual(lna["frequency_hz"], [1, 10, 100, 1e3, 1e4, 1e5, 1e6, 2e6])
+        self.assertEqual(lna["gain_real"], [80.0] * 8)
+        self.assertEqual(lna["gain_imag"], [-60.0] * 8)
+        self.assertEqual(self.table["supply"], {"frequency_hz": 50, "gain_real": 0.003, "gain_imag": 0.004})
+
+    def test_lna_phase_lags(self):
+        gain = self.params.lna_gain_at(1e3)
+        self.assertAlmostEqual(gain.real, 80, places=9)
+        self.assertAlmostEqual(gain.imag, -60, places=9)
+        self.assertAlmostEqual(numpy.degrees(numpy.angle(gain)), -36.869898, places=5)
+        self.assertAlmostEqual(self.params.conversion_gain / 2e7, 1, places=9)
+
+    def test_core_curve(self):
+        core = self.table["core"]
+        numpy.testing.assert_allclose(core["input_v"], [-0.09, -0.06, -0.03, 0, 0.03, 0.06, 0.09], atol=1e-12)
+        numpy.testing.assert_allclose(core["carrier_hz"], [222e3, 228e3, 234e3, 240e3, 246e3, 252e3, 258e3], rtol=1e-9)
+        self.assertAlmostEqual(self.params.rest_hz / 240e3, 1, places=9)
+        self.assertAlmostEqual(self.params.core_slope / 2e5, 1, places=9)
+
+    def test_cold_is_below_hot(self):
+        temperature = self.table["drift"]["temperature"]
+        self.assertEqual(temperature["step"], 5)
+        self.assertEqual(temperature["lna_gain_1k"], [99, 101])
+        numpy.testing.assert_allclose(temperature["carrier_below_hz"], [221e3, 239e3, 257e3], rtol=1e-9)
+        numpy.testing.assert_allclose(temperature["carrier_above_hz"], [223e3, 241e3, 259e3], rtol=1e-9)
+        # 2 kHz over 10 K, and a gain of 99 to 101 over 10 K at 100
+        self.assertAlmostEqual(self.params.temperature.rest, 200, delta=1e-6)
+        self.assertAlmostEqual(self.params.temperature.slope, 0, delta=1e-3)
+        self.assertAlmostEqual(self.params.temperature.lna, 0.002, delta=1e-12)
+
+    def test_low_supply_is_below_high(self):
+        supply = self.table["drift"]["supply"]
+        self.assertEqual(supply["step"], 0.05)
+        self.assertEqual(supply["lna_gain_1k"], [100, 100])
+        numpy.testing.assert_allclose(supply["carrier_below_hz"], [220009, 238e3, 255991], rtol=1e-9)
+        numpy.testing.assert_allclose(supply["carrier_above_hz"], [223991, 242e3, 260009], rtol=1e-9)
+        # 4 kHz over 0.1 V at rest, and 200 Hz more over 0.1 V for each volt of core input
+        self.assertAlmostEqual(self.params.supply.rest, 40e3, delta=1e-5)
+        self.assertAlmostEqual(self.params.supply.slope, 2000, delta=1e-3)
+        self.assertAlmostEqual(self.params.supply.lna, 0, delta=1e-12)
+
+
+class FiguresTest(unittest.TestCase):
+    # The nominal sweep of tests/cases/model is a straight line with even periods, and the
+    # transistor chain is given 240 kHz and 16 Hz/uV.
+    def check(self, figures, expected):
+        self.assertEqual(sorted(figures), sorted(expected))
+        for name, value in expected.items():
+            with self.subTest(figure=name):
+                self.assertAlmostEqual(figures[name], value, delta=1e-6 * max(1, abs(value)))
+
+    def test_figures_of_the_committed_case(self):
+        figures = bench.figures(load(PARAMS), RUNS, 240e3, 16.0)
+        self.check(figures, {
+            "gain_error_pct": 25.0,
+            "model_gain_hz_per_uv": 20.0,
+            "transistor_gain_hz_per_uv": 16.0,
+            "lna_gain_1k": 100.0,
+            "core_slope_hz_per_mv": 200.0,
+            "rest_khz": 240.0,
+            "transistor_rest_khz": 240.0,
+            "linearity_pct": 0.0,
+            "period_ratio_min": 1.0,
+            "noise_uvrms": 1e6 * numpy.sqrt(2e-15 * 5700),
+            "rest_hz_per_k": 200.0,
+            "gain_pct_per_k": 0.2,
+            "rest_hz_per_v": 40e3,
+            "gain_pct_per_v": 0.0,
+            # 0.01 x 200 kHz/V through the LNA and 40 kHz/V through the core, over 20 MHz/V
+            "supply_input_mv_per_v": 2.1,
+        })
+
+    def test_figures_of_the_extracted_case(self):
+        figures = bench.figures(Parameters(bench.parameters(RUNS, "tt", 1.8, 37)), RUNS, 240e3, 16.0)
+        self.check(figures, {
+            "gain_error_pct": 25.0,
+            "model_gain_hz_per_uv": 20.0,
+            "transistor_gain_hz_per_uv": 16.0,
+            "lna_gain_1k": 100.0,
+            "core_slope_hz_per_mv": 200.0,
+            "rest_khz": 240.0,
+            "transistor_rest_khz": 240.0,
+            "linearity_pct": 0.0,
+            "period_ratio_min": 1.0,
+            "noise_uvrms": 1e6 * numpy.sqrt(1.6e-15 * 5700),
+            "rest_hz_per_k": 200.0,
+            "gain_pct_per_k": 0.2,
+            "rest_hz_per_v": 40e3,
+            # 2 kHz/V per volt of core input against 200 kHz/V
+            "gain_pct_per_v": 1.0,
+            # (0.003 + 0.004j) x 200 kHz/V + 40 kHz/V, over 20 MHz/V
+            "supply_input_mv_per_v": 1e3 * numpy.hypot(40600, 800) / 2e7,
+        })
 
 
 class DeckTest(unittest.TestCase):
