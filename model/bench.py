@@ -55,6 +55,11 @@ def simulate(folder, name, text):
         raise BenchError(f"{name}.sp: {error}") from None
 
 
+def run(folder, header, netlist, name, title, bench, control):
+    seconds = simulate(folder, name, decks.deck(f"hakea-probe model: {title}", header, netlist, bench, control))
+    print(f"model: {name}.sp ran in {seconds:.0f} s", file=sys.stderr)
+
+
 # READING THE RUNS
 def read_complex(path):
     """Frequencies and complex values from wrdata of one complex vector."""
@@ -74,7 +79,7 @@ def read_number(path):
     except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"{path}: no number ({error})") from None
     if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{path}: {value} is no gain")
+        raise BenchError(f"{path}: {value} is not a positive number")
     return value
 
 
@@ -188,15 +193,15 @@ def main():
         env = environment()
         folder = env["SIGNOFF_DIR"]
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        runs = (
-            ("noise", "hakea-probe model: whole-chain input noise", "chain_noise.sp", decks.NOISE),
-            ("blocks", "hakea-probe model: LNA curves and carrier curves", "model_blocks.sp",
-             decks.blocks(env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])),
-            ("chain", "hakea-probe model: whole macro with a tone at the electrodes", "chain.sp", decks.CHAIN),
-        )
-        for name, title, bench, control in runs:
-            seconds = simulate(folder, name, decks.deck(title, header, netlist, bench, control))
-            print(f"model: {name}.sp ran in {seconds:.0f} s", file=sys.stderr)
+        temp, vdd = env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"]
+        run(folder, header, netlist, "noise", "whole-chain input noise", "chain_noise.sp", decks.NOISE)
+        run(folder, header, netlist, "lna", "LNA curves and operating points", "model_lna.sp", decks.lna_runs(temp, vdd))
+        names = [name for name, *_ in decks.conditions(temp, vdd)]
+        common_modes = {name: read_number(os.path.join(folder, f"cm_{name}.txt")) for name in names}
+        gain_nominal = read_number(os.path.join(folder, "gain_nominal.txt"))
+        run(folder, header, netlist, "core", "carrier curves of a driven core", "model_core.sp",
+            decks.core_runs(temp, vdd, common_modes, gain_nominal))
+        run(folder, header, netlist, "chain", "whole macro with a tone at the electrodes", "chain.sp", decks.CHAIN)
 
         path = os.path.join(folder, PARAMETER_FILE)
         with open(path, "w") as handle:

@@ -88,11 +88,8 @@ NOISE = [
 
 
 # LNA CURVES
-# The driven core's reference stays off for the operating point and the AC runs, as in the gain
-# bench.
 LNA = [
     "save outp outn",
-    "alter ibias2 dc = 0",
     "op",
     f"ac dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
     "let lna = v(outp) - v(outn)",
@@ -107,61 +104,64 @@ LNA = [
 ]
 
 
-def carrier_curve(name, points, length):
-    """Static carrier points of the driven core about the LNA's output common mode.
-
-    Every condition is swept at the same core inputs, from -SPAN_V to +SPAN_V times the LNA's
-    1 kHz gain of the nominal condition, and takes its own operating point for the common mode.
-    Plots are numbered again after destroy all, so each condition's operating point is op1 and
-    its 1 kHz run ac1.
-    """
-    lines = [
-        "save outp outn carrier2 xcore2.xvco.n3",
-        "alter ibias2 dc = 0",
-        "op",
-        "let cm = (v(outp) + v(outn)) / 2",
-        "ac lin 1 1k 1k",
-        "let gain = mag(v(outp) - v(outn))",
-        "setplot const",
-        f"let cm_{name} = op1.cm",
-        f"let gain_{name} = ac1.gain",
-        f"echo \"$&gain_{name}\" > gain_{name}.txt",
-        "alter ibias2 dc = 1u",
-        f"echo -n \"\" > sweep_{name}.txt",
-    ]
-    for index in range(points):
-        share = 2 * index / (points - 1) - 1
-        lines += [
-            f"let core_v = {share:.6g} * {SPAN_V:g} * gain_nominal",
-            f"let core_p = cm_{name} + core_v / 2",
-            f"let core_n = cm_{name} - core_v / 2",
-            "alter vcp dc = $&core_p",
-            "alter vcn dc = $&core_n",
-            f"tran 50n {length:g}",
-            f"wrdata {name}_{index}.txt v(carrier2) v(xcore2.xvco.n3)",
-            "setplot const",
-            f"echo \"$&core_v {name}_{index}.txt\" >> sweep_{name}.txt",
-            "destroy all",
-        ]
-    return lines
-
-
-def blocks(corner_temp, corner_vdd):
-    """LNA curves, then the carrier curve at the corner and short ones beside it in temperature and supply.
+def conditions(corner_temp, corner_vdd):
+    """Name, set-up lines, sweep points and run length of the corner and the conditions beside it.
 
     Each condition starts from a reset circuit. An operating point solved from the state that
     earlier runs left gave the LNA a 1 kHz gain 1.3 % off the one of a fresh run at the same
     temperature, because its teraohm nodes converge to wherever they start. reset also takes
     the deck's own temperature back.
     """
-    lines = list(LNA) + ["destroy all"]
-    lines += ["", "* NOMINAL", "reset"] + carrier_curve("nominal", NOMINAL_POINTS, NOMINAL_LENGTH_S)
+    found = [("nominal", ["reset"], NOMINAL_POINTS, NOMINAL_LENGTH_S)]
     for name, temp in (("cold", corner_temp - TEMPERATURE_STEP_K), ("hot", corner_temp + TEMPERATURE_STEP_K)):
-        lines += ["", f"* {name.upper()}", "reset", f"option temp = {temp:g}"]
-        lines += carrier_curve(name, DRIFT_POINTS, DRIFT_LENGTH_S)
+        found.append((name, ["reset", f"option temp = {temp:g}"], DRIFT_POINTS, DRIFT_LENGTH_S))
     for name, vdd in (("low", corner_vdd - SUPPLY_STEP_V), ("high", corner_vdd + SUPPLY_STEP_V)):
-        lines += ["", f"* {name.upper()}", f"alterparam vdd = {vdd:g}", "reset"]
-        lines += carrier_curve(name, DRIFT_POINTS, DRIFT_LENGTH_S)
+        found.append((name, [f"alterparam vdd = {vdd:g}", "reset"], DRIFT_POINTS, DRIFT_LENGTH_S))
+    return found
+
+
+def lna_runs(corner_temp, corner_vdd):
+    """LNA curves, then the output common mode and 1 kHz gain of every condition, into cm_NAME.txt and gain_NAME.txt."""
+    lines = list(LNA) + ["destroy all"]
+    for name, setup, _, _ in conditions(corner_temp, corner_vdd):
+        lines += ["", f"* {name.upper()}"] + setup + [
+            "save outp outn",
+            "op",
+            "let cm = (v(outp) + v(outn)) / 2",
+            f"echo \"$&cm\" > cm_{name}.txt",
+            "ac lin 1 1k 1k",
+            "let gain = mag(v(outp) - v(outn))",
+            f"echo \"$&gain\" > gain_{name}.txt",
+            "destroy all",
+        ]
+    return lines
+
+
+def carrier_curve(name, points, length, cm, gain_nominal):
+    """Static carrier points of the driven core about the LNA's output common mode of the condition.
+
+    Every condition is swept at the same core inputs, from -SPAN_V to +SPAN_V times the LNA's
+    1 kHz gain of the nominal condition.
+    """
+    lines = ["save carrier2 xcore2.xvco.n3", f"echo -n \"\" > sweep_{name}.txt"]
+    for index in range(points):
+        core_v = (2 * index / (points - 1) - 1) * SPAN_V * gain_nominal
+        lines += [
+            f"alter vcp dc = {cm + core_v / 2:.9g}",
+            f"alter vcn dc = {cm - core_v / 2:.9g}",
+            f"tran 50n {length:g}",
+            f"wrdata {name}_{index}.txt v(carrier2) v(xcore2.xvco.n3)",
+            f"echo \"{core_v:.9g} {name}_{index}.txt\" >> sweep_{name}.txt",
+            "destroy all",
+        ]
+    return lines
+
+
+def core_runs(corner_temp, corner_vdd, common_modes, gain_nominal):
+    """The carrier curve of every condition on the driven core, at the common modes of the LNA runs."""
+    lines = []
+    for name, setup, points, length in conditions(corner_temp, corner_vdd):
+        lines += ["", f"* {name.upper()}"] + setup + carrier_curve(name, points, length, common_modes[name], gain_nominal)
     return lines
 
 

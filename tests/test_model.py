@@ -400,7 +400,7 @@ class DeckTest(unittest.TestCase):
             with open(netlist, "w") as handle:
                 for cell in ("hakea_mux", "hakea_step", "hakea_lna", "hakea_gm", "hakea_vco", "hakea_tx", "hakea_bias"):
                     handle.write(f".subckt {cell} a b\n.ends\n")
-            text = decks.deck("title", "header.spice", netlist, "model_blocks.sp", ["op"])
+            text = decks.deck("title", "header.spice", netlist, "model_core.sp", ["op"])
         lines = text.lower().splitlines()
         self.assertEqual([line for line in lines if line.startswith(".include")],
                          [".include header.spice", f".include {netlist}".lower()])
@@ -411,7 +411,7 @@ class DeckTest(unittest.TestCase):
 
     def test_missing_netlist_fails(self):
         with self.assertRaises(decks.DeckError):
-            decks.deck("title", "header.spice", os.path.join(CASES, "no_such_cells.spice"), "model_blocks.sp", ["op"])
+            decks.deck("title", "header.spice", os.path.join(CASES, "no_such_cells.spice"), "model_core.sp", ["op"])
 
 
 class CommandTest(unittest.TestCase):
