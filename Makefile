@@ -119,6 +119,10 @@ model-params: build
 
 # LAYOUT
 # Each cell's script writes its GDS; Magic's own views stay in the cell's build folder.
+# Magic's antenna check then runs on the drawn cell, because signoff runs no antenna rules. It
+# reads Magic's views rather than the GDS, which Magic reads back as single cuts and checks about
+# 50 times slower. Both give the same violations. A cell that fails loses its GDS, so a second
+# make cannot pass it.
 LAYOUT_CELLS := hakea_vco hakea_gm
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -132,13 +136,24 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/antenna.tcl
 	rm -rf $(BUILD)/layout/$* $@
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/$< > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@! grep -A3 '^Error' $(BUILD)/layout/$*/magic.log || { rm -f $@; echo "FAIL: $< stopped"; exit 1; }
 	@test -f $@ || { tail -n 30 $(BUILD)/layout/$*/magic.log; echo "FAIL: no $@"; exit 1; }
+
+	cd $(BUILD)/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/antenna.tcl > antenna.log 2>&1 || { cat antenna.log; rm -f $(CURDIR)/$@; exit 1; }
+	@grep -q '^Running antenna checks\.' $(BUILD)/layout/$*/antenna.log \
+		&& grep -q '^antennacheck finished\.' $(BUILD)/layout/$*/antenna.log \
+		&& grep -q '^antenna feedback areas: [0-9]' $(BUILD)/layout/$*/antenna.log \
+		|| { tail -n 30 $(BUILD)/layout/$*/antenna.log; rm -f $@; echo "FAIL: antenna check of $* did not finish"; exit 1; }
+	@! grep -B1 -A4 'Antenna violation' $(BUILD)/layout/$*/antenna.log \
+		|| { rm -f $@; echo "FAIL: antenna violations in $*, see $(BUILD)/layout/$*/antenna.log"; exit 1; }
+	@grep -q '^antenna feedback areas: 0$$' $(BUILD)/layout/$*/antenna.log \
+		|| { grep '^antenna feedback' $(BUILD)/layout/$*/antenna.log; rm -f $@; echo "FAIL: antenna errors marked in $*"; exit 1; }
 
 # DATASHEET
 # The curves need matplotlib, which only the datasheet uses, so it lives in a venv of its own.

@@ -302,6 +302,19 @@ foreach net {INP INN IB SETTLEB ICTL} {
     port_pad $net $pad_x [net_y $net]
 }
 
+# SETTLEB BRIDGE
+# The SETTLEB line steps up to metal4 a few um short of the XMSW gate. In one metal3 run from the
+# left edge, the gate that holds the bias-filter node sees twice the kit's antenna ratio.
+set settle_y [net_y SETTLEB]
+set settle_gate [lindex [lsort -real [dict get $span SETTLEB]] end]
+set bridge_near [expr {$settle_gate - 1.5}]
+set bridge_far [expr {$settle_gate - 5}]
+dict set span SETTLEB [list $pad_x $bridge_far]
+m3h $settle_y $bridge_near $settle_gate
+via3 $bridge_near $settle_y
+via3 $bridge_far $settle_y
+rect metal4 [expr {$bridge_far-0.2}] [expr {$settle_y-0.2}] [expr {$bridge_near+0.2}] [expr {$settle_y+0.2}]
+
 # Metal3 lines over their taps
 dict for {net xs} $span {
     set xs [lsort -real $xs]
