@@ -14,7 +14,8 @@ set mim_l 40
 
 # FINGER PATTERNS
 # Unit fingers from left to right, D for a dummy. Each role gives gate, drain and source.
-set pmos_row {D I R R I D A B O A B P B A D}
+# XMO1 (O) and XMO2 (P) sit on the centroids of their loads' three fingers.
+set pmos_row {D I R R I D A B A O P B B A D}
 set pmos_roles {
     I {IB IB VDD}
     R {IB NB VDD}

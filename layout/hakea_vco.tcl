@@ -6,8 +6,9 @@ set bias_p_row   {D C R C C R C D}      ;# XMC (C) and XMCR (R), gate ICTL
 set bias_n_row   {D M M D}              ;# XMNR, gate NBR
 set stage_p_row  {D P P P P D}          ;# XMPk, gate ICTL
 set stage_n_row  {D N N N N N N N N D}  ;# XMNk, gate NBR
-set ib_row       {D B B L K K J D}      ;# XMB (B), XMRL0 (L), XMRL1 (K), XMKL1 (J), gate IB
-set rb_row       {D E F F G D}          ;# XMRD (E), XMRL2 (F), XMKL2 (G), gate RB
+# Each restorer keeper sits on the centroid of its limit device, and XMRL0 on that of XMB.
+set ib_row       {D K B J L K B D}      ;# XMB (B), XMRL0 (L), XMRL1 (K), XMKL1 (J), gate IB
+set rb_row       {D E F G F D}          ;# XMRD (E), XMRL2 (F), XMKL2 (G), gate RB
 set switch_w 1
 set switch_l 0.35
 set input_w 0.42
