@@ -128,11 +128,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
 
-# Pictures for doc/, rendered from the GDS by KLayout's Python module
+# Pictures for doc/, rendered from the GDS by KLayout's Python module. The group boxes come from
+# groups.txt, which each cell's script writes beside its GDS.
 layout-png: $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@
+	$(PYTHON_EXE) layout/png.py $< $(BUILD)/layout/$*/groups.txt $@
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 

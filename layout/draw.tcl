@@ -46,3 +46,37 @@ proc pad {name x y} {
     label $name FreeSans 0.1 0 0 0 c metal1
     port make
 }
+
+# PICTURE GROUPS
+# Named boxes around groups of uses, in um, written to groups.txt for the layout pictures
+set groups {}
+proc uses_box {uses} {
+    set box {}
+    foreach use $uses {
+        select clear
+        select cell $use
+        if {[instance list self] ne $use} { error "no use $use for a picture group" }
+        lassign [select bbox] x1 y1 x2 y2
+        if {$box ne {}} {
+            lassign $box a b c d
+            set x1 [expr {min($a, $x1)}]
+            set y1 [expr {min($b, $y1)}]
+            set x2 [expr {max($c, $x2)}]
+            set y2 [expr {max($d, $y2)}]
+        }
+        set box [list $x1 $y1 $x2 $y2]
+    }
+    select clear
+    return [lmap v $box {expr {$v / 200.0}}]
+}
+proc row_uses {prefix count} {
+    set uses {}
+    for {set i 0} {$i < $count} {incr i} { lappend uses $prefix$i }
+    return $uses
+}
+proc group {name box} { lappend ::groups [list {*}$box $name] }
+proc write_groups {} {
+    set out [open groups.txt w]
+    foreach entry $::groups { puts $out [format "%.3f\t%.3f\t%.3f\t%.3f\t%s" {*}$entry] }
+    close $out
+}

@@ -322,6 +322,17 @@ dict for {net xs} $span {
     m3h [net_y $net] [lindex $xs 0] [lindex $xs end]
 }
 
+# PICTURE GROUPS
+group "PMOS mirrors and loads" [uses_box [row_uses XP [llength $pmos_row]]]
+group "input pair" [uses_box [row_uses XI [llength $pair_row]]]
+group "NMOS mirrors and tails" [uses_box [row_uses XN [llength $nmos_row]]]
+group "switch" [uses_box XMSW]
+group "bias filter" [uses_box XMF]
+group "filter cap" [uses_box XCF]
+group "degeneration" [uses_box XRG]
+group "mirror and tail resistors" [uses_box XR]
+write_groups
+
 select top cell
 puts "BBOX [select bbox]"
 select clear

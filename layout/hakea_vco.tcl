@@ -169,6 +169,8 @@ m3h $local_y [expr {[lindex $n_centres 1] - [sd_x $mirror_l]}] $b_riser
 m3h $local_y [expr {[lindex $p_centres 1] - [sd_x $mirror_l]}] $a_riser
 via2 $b_riser $local_y
 via2 $a_riser $local_y
+set starve_n_box [uses_box [row_uses XN [llength $stage_n_row]]]
+set starve_p_box [uses_box [row_uses XP [llength $stage_p_row]]]
 select top cell
 set stage_bbox [select bbox]
 select clear
@@ -414,6 +416,24 @@ pad VSS $vss_x [feed VSS]
 pad ICTL 1.0 [track 0]
 pad IB $right_x [track 2]
 pad OUT $right_x [track 10]
+
+# PICTURE GROUPS
+proc shifted {box dx} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+}
+set stage_box [lmap v $stage_bbox {expr {$v / 200.0}}]
+foreach x $stage_x k {1 2 3} {
+    group "stage $k" [shifted $stage_box $x]
+}
+group "NMOS starve" [shifted $starve_n_box [lindex $stage_x 0]]
+group "PMOS starve" [shifted $starve_p_box [lindex $stage_x 0]]
+group "references" [uses_box [concat [row_uses XB [llength $bias_p_row]] [row_uses XR [llength $bias_n_row]]]]
+group "restorer mirrors" [uses_box [concat [row_uses XI [llength $ib_row]] [row_uses XD [llength $rb_row]]]]
+group "restorer and output stages" [uses_box {XMSN XMKN XMRN2 XMRN3 XMRN4 XMSP XMKP XMRP2 XMRP3 XMRP4}]
+group "ring caps" [uses_box XC]
+group "resistor array" [uses_box XR]
+write_groups
 
 select top cell
 puts "BBOX [select bbox]"
