@@ -137,7 +137,8 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/antenna.tcl
+# A static pattern, so that a missing script stops make rather than leaving an old GDS standing
+$(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS)): $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/antenna.tcl
 	rm -rf $(BUILD)/layout/$* $@
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
