@@ -1,6 +1,3 @@
-# Magic's antenna check on a drawn cell, run in the cell's build folder after the cell is drawn.
-# The violations are printed only in debug mode. Their feedback areas are counted as well, so a
-# Magic that prints nothing still fails the check.
 set cell $::env(CELL)
 if {![file exists $cell.mag]} {
     puts "antenna: no $cell.mag in [pwd]"
@@ -11,6 +8,8 @@ select top cell
 extract do local
 extract all
 
+# Magic prints the violations only in debug mode. Their feedback areas are counted too, so that a
+# Magic that prints nothing still fails the check.
 feedback clear
 antennacheck debug
 antennacheck
