@@ -14,7 +14,8 @@ set mim_l 40
 
 # FINGER PATTERNS
 # Unit fingers from left to right, D for a dummy. Each role gives gate, drain and source.
-set pmos_row {D I R R I D A B O A B P B A D}
+# XMO1 (O) and XMO2 (P) sit on the centroids of their loads' three fingers.
+set pmos_row {D I R R I D A B A O P B B A D}
 set pmos_roles {
     I {IB IB VDD}
     R {IB NB VDD}
@@ -302,11 +303,35 @@ foreach net {INP INN IB SETTLEB ICTL} {
     port_pad $net $pad_x [net_y $net]
 }
 
+# SETTLEB BRIDGE
+# The SETTLEB line steps up to metal4 a few um short of the XMSW gate. In one metal3 run from the
+# left edge, the gate that holds the bias-filter node sees twice the kit's antenna ratio.
+set settle_y [net_y SETTLEB]
+set settle_gate [lindex [lsort -real [dict get $span SETTLEB]] end]
+set bridge_near [expr {$settle_gate - 1.5}]
+set bridge_far [expr {$settle_gate - 5}]
+dict set span SETTLEB [list $pad_x $bridge_far]
+m3h $settle_y $bridge_near $settle_gate
+via3 $bridge_near $settle_y
+via3 $bridge_far $settle_y
+rect metal4 [expr {$bridge_far-0.2}] [expr {$settle_y-0.2}] [expr {$bridge_near+0.2}] [expr {$settle_y+0.2}]
+
 # Metal3 lines over their taps
 dict for {net xs} $span {
     set xs [lsort -real $xs]
     m3h [net_y $net] [lindex $xs 0] [lindex $xs end]
 }
+
+# PICTURE GROUPS
+group "PMOS mirrors and loads" [uses_box [row_uses XP [llength $pmos_row]]]
+group "input pair" [uses_box [row_uses XI [llength $pair_row]]]
+group "NMOS mirrors and tails" [uses_box [row_uses XN [llength $nmos_row]]]
+group "switch" [uses_box XMSW]
+group "bias filter" [uses_box XMF]
+group "filter cap" [uses_box XCF]
+group "degeneration" [uses_box XRG]
+group "mirror and tail resistors" [uses_box XR]
+write_groups
 
 select top cell
 puts "BBOX [select bbox]"
