@@ -15,7 +15,8 @@ from meas.sweep import measure, read_index
 from meas.wave import WaveError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "testmode.sp")
+LNA_DECK = os.path.join(ROOT, "benches", "testmode_lna.sp")
+CORE_DECK = os.path.join(ROOT, "benches", "testmode_core.sp")
 # The sequencer has no timescale of its own, so it comes last and takes the testbench's.
 TESTBENCH = [os.path.join(ROOT, *parts) for parts in (
     ("benches", "testmode_tb.sv"), ("benches", "testmode_carrier.sv"), ("rtl", "sequencer.sv"))]
@@ -146,10 +147,15 @@ def gain_error_pct(tester_gain, swept):
 
 # RUNS
 def simulate_transistors(folder, header, netlist, select, end):
+    """The chain's LNA figures and step through the mux, then the core sweep on a driven core alone."""
     variables = {name: " ".join(f"{time:.12e} {level:.6g}" for time, level in points)
                  for name, points in zip(("sel1_pwl", "sel0_pwl"), select)}
     variables["run_end"] = f"{end:.12e}"
-    spice.simulate_bench(folder, "testmode", header, netlist, DECK, variables)
+    spice.simulate_bench(folder, "chain", header, netlist, LNA_DECK, variables)
+    lna = spice.read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
+    variables = {"lna_cm": f"{lna['lna_cm_v']:.9g}", "lna_gain": f"{lna['lna_gain_1k']:.9g}"}
+    spice.simulate_bench(folder, "core", header, netlist, CORE_DECK, variables)
+    return lna
 
 
 def simulate_sequencer(folder, record, table=None):
@@ -186,8 +192,7 @@ def main(argv=None):
 
         # TRANSISTORS
         select = select_pwl(states, arguments.supply)
-        simulate_transistors(folder, arguments.header, arguments.netlist, select, end)
-        lna = spice.read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
+        lna = simulate_transistors(folder, arguments.header, arguments.netlist, select, end)
         time, (output, inputs, sel1, sel0) = read_wrdata(os.path.join(folder, "step.txt"), columns=4)
         step_pos, step_neg, step_gain = step_response(time, output, inputs, sel1, sel0, arguments.supply)
         sweep_inputs, frequencies, _ = measure(read_index(os.path.join(folder, "sweep.txt")), SWEEP_SKIP)
