@@ -74,6 +74,9 @@ module sequencer #(
   logic [15:0] count_next;
   logic        last_edge;
   logic [15:0] result;
+  logic [1:0]  state_next;
+  logic [1:0]  half_next;
+  logic [1:0]  sel_flops;                 // SEL of the next state, stored as SEL ^ SHORT
 
   assign count_next = (count == 16'hFFFF) ? 16'hFFFF : count + 16'd1;
   assign last_edge  = (phase == COUNT) && carrier_rise && (edges == EDGE_LAST);
@@ -83,6 +86,28 @@ module sequencer #(
     else if (last_edge) result = count_next;
     else                result = 16'hFFFF;
   end
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    half_next  = half;
+    case (state)
+      SETTLE:   if (timer == SETTLE_LAST) state_next = STEP;
+      STEP: begin
+        if (timer == HALF_LAST) begin
+          half_next = half + 2'd1;
+          if (half == 2'd3) state_next = SHIFT;
+        end
+      end
+      SHIFT:    if (bit_index == 6'd63) state_next = FINISHED;
+      FINISHED: ;
+    endcase
+  end
+
+  // STEP_NEG in the odd halves
+  function automatic logic [1:0] select_code(input logic [1:0] state_value, input logic odd_half);
+    return (state_value == STEP) ? {STEP_POS[1], odd_half} : SHORT;
+  endfunction
 
   always_ff @(posedge CLK or negedge run_n) begin
     if (!run_n) begin
@@ -96,15 +121,16 @@ module sequencer #(
       bit_index <= 6'd0;
       sdo_bit   <= 1'b0;
       done_flag <= 1'b0;
+      sel_flops <= 2'b00;
     end else begin
+      state     <= state_next;
+      half      <= half_next;
+      sel_flops <= select_code(state_next, half_next[0]) ^ SHORT;
+
       case (state)
         SETTLE: begin
-          if (timer == SETTLE_LAST) begin
-            state <= STEP;
-            timer <= '0;
-          end else begin
-            timer <= timer + 1'b1;
-          end
+          if (timer == SETTLE_LAST) timer <= '0;
+          else                      timer <= timer + 1'b1;
         end
 
         STEP: begin
@@ -130,8 +156,6 @@ module sequencer #(
             results <= {results[47:0], result};
             timer   <= '0;
             phase   <= SKIP;
-            half    <= half + 2'd1;
-            if (half == 2'd3) state <= SHIFT;
           end else begin
             timer <= timer + 1'b1;
           end
@@ -141,7 +165,6 @@ module sequencer #(
           sdo_bit   <= results[63];
           results   <= {results[62:0], 1'b0};
           bit_index <= bit_index + 6'd1;
-          if (bit_index == 6'd63) state <= FINISHED;
         end
 
         FINISHED: begin
@@ -153,14 +176,15 @@ module sequencer #(
   end
 
   // OUTPUT GATING
-  // The mux state is decoded from the state flops, whose all-zero value is the
-  // SHORT settle, so a simulator that starts every flop at zero and never sees
-  // a reset edge still holds SHORT. TEST gates the outputs without a clock.
-  // TEST low gives ELECTRODE (00) and quiet test pads whatever the flops hold.
-  logic [1:0] sel_code;
-
-  assign sel_code = (state == STEP) ? {STEP_POS[1], half[0]} : SHORT;
-  assign SEL  = sel_code & {2{TEST}};
+  // SEL comes from flops loaded with the code of the next state, so each bit
+  // changes once at the clock edge and never follows the decode of the state
+  // flops. The change from SHORT to STEP_POS still moves both bits, and the mux
+  // can see ELECTRODE or STEP_NEG for the skew between their two paths. The
+  // flops hold SEL ^ SHORT, so a simulator that starts every flop at zero and
+  // never sees a reset edge still gives SHORT. TEST gates the outputs without a
+  // clock. TEST low gives ELECTRODE (00) and quiet test pads whatever the flops
+  // hold.
+  assign SEL  = (sel_flops ^ SHORT) & {2{TEST}};
   assign SDO  = sdo_bit & TEST;
   assign DONE = done_flag & TEST;
 

@@ -379,10 +379,11 @@ module sequencer_tb;
     force dut.half      = 'x;
     force dut.sdo_bit   = 1'bx;
     force dut.done_flag = 1'bx;
+    force dut.sel_flops = 'x;
     force carrier       = 1'bx;
     #100;
-    if (!$isunknown(dut.sel_code))
-      fail($sformatf("the state is known (%b), the case does not start unknown", dut.sel_code));
+    if (!$isunknown(dut.sel_flops))
+      fail($sformatf("the SEL flops are known (%b), the case does not start unknown", dut.sel_flops));
     expect_outputs(ELECTRODE, 1'b0, 1'b0, "unknown flops and carrier, TEST low, no clock");
     force carrier = 1'b1;
     #100 expect_outputs(ELECTRODE, 1'b0, 1'b0, "unknown flops, carrier stuck high, TEST low, no clock");
@@ -390,6 +391,7 @@ module sequencer_tb;
     release dut.half;
     release dut.sdo_bit;
     release dut.done_flag;
+    release dut.sel_flops;
     release carrier;
     clock_on = 1'b1;
     hold(ELECTRODE, 1'b0, 1'b0, 16, "clock restarted with TEST low");
