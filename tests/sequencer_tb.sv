@@ -15,10 +15,9 @@ module sequencer_tb;
   localparam int      FRAME_BITS    = 16 * HALVES;
   localparam int      TAIL_CLOCKS   = 1000;
 
-  // A carrier edge reaches the counter on the first clock after it, so a count may read one clock
-  // more or less than the carrier time it spans.
-  localparam real COUNT_TOLERANCE = 1.0;
-  localparam real MODEL_TOLERANCE = 0.01;       // clocks, recorded edges against the model's period
+  // A carrier change this close to a clock edge may be sampled at that edge or the next one.
+  localparam realtime EDGE_TIE        = 0.0011; // ns, 1 ps and rounding
+  localparam real     MODEL_TOLERANCE = 0.01;   // clocks, recorded edges against the model's period
 
   localparam int FIRST_STEP  = SYNC_CLOCKS + SETTLE_CLOCKS;
   localparam int FRAME_START = FIRST_STEP + HALVES * HALF_CLOCKS;
@@ -62,12 +61,24 @@ module sequencer_tb;
   int      cycle = 0;
   realtime posedge_time;
 
+  // CLOCK AND CARRIER RECORD
+  // Kept from the opening of a case, for the counts that the RTL must give.
+  realtime clock_edges[$];
+  realtime carrier_times[$];
+  logic    carrier_levels[$];
+  logic    carrier_initial;
+  realtime rises[$];
+
   always @(posedge clk) begin
     cycle++;
     posedge_time = $realtime;
+    clock_edges.push_back($realtime);
   end
 
-  realtime rises[$];
+  always @(carrier) begin
+    carrier_times.push_back($realtime);
+    carrier_levels.push_back(carrier);
+  end
 
   always @(posedge carrier) rises.push_back($realtime);
 
@@ -76,6 +87,7 @@ module sequencer_tb;
   int      case_failures;
   int      failures = 0;
   realtime half_start[HALVES];
+  int      half_start_edge[HALVES];  // index in clock_edges
   int      current_half;
   event    half_begins;
   real     nominal_hz[HALVES];      // 0 where the carrier is not one frequency across the count
@@ -93,6 +105,10 @@ module sequencer_tb;
     set_test(1'b0);
     set_rstn(1'b1);
     hold(ELECTRODE, 1'b0, 1'b0, 16, "TEST low before the case");
+    clock_edges.delete();
+    carrier_times.delete();
+    carrier_levels.delete();
+    carrier_initial = carrier;
     rises.delete();
   endtask
 
@@ -133,56 +149,86 @@ module sequencer_tb;
   endtask
 
   // EXPECTED COUNTS
-  // The synchronisers delay the start and the end of the count window by two clocks. An edge
-  // exactly on a window limit could land on either side, and makes the case undecided.
-  task automatic expected_count(input int h, output bit valid, output real clocks);
+  // The counts are rebuilt from the record as the RTL takes them. The carrier level sampled at
+  // clock edge k reaches carrier_rise after edge k + 1, which the counter acts on at edge k + 2.
+  // Waiting starts after the last clock of the skip, and a count is kept if its 32nd rise is
+  // acted on by the clock that ends the half. With early set, a change within EDGE_TIE of an edge
+  // is taken as sampled at that edge, otherwise at the next one.
+  function automatic logic [15:0] expected_result(input int h, input bit early);
+    int         skip_end;
+    int         half_end;
+    int         change;
+    logic       level;
+    logic [1:0] history;    // sampled levels at edges k - 1 and k
+    int         acted;      // rises acted on in the window
+    int         first;      // edge that acts on the first of them
+
+    skip_end = half_start_edge[h] + SKIP_CLOCKS;
+    half_end = half_start_edge[h] + HALF_CLOCKS;
+    level    = carrier_initial;
+    change   = 0;
+    history  = 2'b00;
+    acted    = 0;
+    first    = 0;
+    for (int k = skip_end - 3; k + 2 <= half_end && k < clock_edges.size(); k++) begin
+      while (change < carrier_times.size()
+             && (early ? carrier_times[change] <= clock_edges[k] + EDGE_TIE
+                       : carrier_times[change] < clock_edges[k] - EDGE_TIE)) begin
+        level = carrier_levels[change];
+        change++;
+      end
+      history = {history[0], level};
+      if (history === 2'b01 && k + 2 > skip_end) begin
+        if (acted == 0) first = k + 2;
+        if (acted == EDGES) return 16'(k + 2 - first);
+        acted++;
+      end
+    end
+    return INVALID;
+  endfunction
+
+  // Recorded rises against the model's period, which shows that a case drove the carrier it meant to.
+  task automatic check_model(input int h);
     realtime window_open;
     realtime window_close;
     int      first;
+    real     clocks;
+    real     nominal;
 
+    if (nominal_hz[h] <= 0.0) return;
     window_open  = half_start[h] + (SKIP_CLOCKS - SYNC_CLOCKS) * CLOCK_PERIOD;
     window_close = half_start[h] + (HALF_CLOCKS - SYNC_CLOCKS) * CLOCK_PERIOD;
-    valid  = 1'b0;
-    clocks = 0.0;
-    first  = -1;
-    foreach (rises[i]) begin
-      if (rises[i] == window_open || rises[i] == window_close)
-        fail($sformatf("half %0d: carrier edge at %.3f ns on a window limit, the case is undecided", h, rises[i]));
-      if (first < 0 && rises[i] > window_open) first = i;
+    nominal      = EDGES * 1.0e9 / nominal_hz[h] / CLOCK_PERIOD;
+    first        = -1;
+    foreach (rises[i]) if (first < 0 && rises[i] > window_open) first = i;
+    if (first < 0 || first + EDGES >= rises.size() || rises[first + EDGES] >= window_close) begin
+      fail($sformatf("half %0d: %g Hz carrier gave no 32 periods in the window", h, nominal_hz[h]));
+      return;
     end
-    if (first >= 0 && first + EDGES < rises.size() && rises[first + EDGES] < window_close) begin
-      valid  = 1'b1;
-      clocks = (rises[first + EDGES] - rises[first]) / CLOCK_PERIOD;
-    end
-
-    if (nominal_hz[h] > 0.0) begin
-      if (!valid)
-        fail($sformatf("half %0d: %g Hz carrier gave no 32 periods in the window", h, nominal_hz[h]));
-      else if (clocks - EDGES * 1.0e9 / nominal_hz[h] / CLOCK_PERIOD > MODEL_TOLERANCE
-               || EDGES * 1.0e9 / nominal_hz[h] / CLOCK_PERIOD - clocks > MODEL_TOLERANCE)
-        fail($sformatf("half %0d: recorded edges span %.3f clocks, the model's period gives %.3f",
-                       h, clocks, EDGES * 1.0e9 / nominal_hz[h] / CLOCK_PERIOD));
-    end
+    clocks = (rises[first + EDGES] - rises[first]) / CLOCK_PERIOD;
+    if (clocks - nominal > MODEL_TOLERANCE || nominal - clocks > MODEL_TOLERANCE)
+      fail($sformatf("half %0d: recorded edges span %.3f clocks, the model's period gives %.3f",
+                     h, clocks, nominal));
   endtask
 
   task automatic compare_counts(input logic [FRAME_BITS-1:0] frame);
     logic [15:0] count;
-    bit          valid;
-    real         clocks;
+    logic [15:0] early;
+    logic [15:0] late;
+    string       expected;
     string       summary;
 
     summary = "";
     for (int h = 0; h < HALVES; h++) begin
       count = frame[FRAME_BITS-1-16*h -: 16];
-      expected_count(h, valid, clocks);
-      if (!valid) begin
-        summary = {summary, $sformatf(" %0d (0xffff)", count)};
-        if (count !== INVALID) fail($sformatf("count %0d is %0d, expected 0xffff", h + 1, count));
-      end else begin
-        summary = {summary, $sformatf(" %0d (%.2f)", count, clocks)};
-        if (count === INVALID || count - clocks > COUNT_TOLERANCE || clocks - count > COUNT_TOLERANCE)
-          fail($sformatf("count %0d is %0d, expected %.2f +- %.0f", h + 1, count, clocks, COUNT_TOLERANCE));
-      end
+      early = expected_result(h, 1'b1);
+      late  = expected_result(h, 1'b0);
+      if (early == late) expected = $sformatf("%0d", early);
+      else               expected = $sformatf("%0d or %0d", early, late);
+      summary  = {summary, $sformatf(" %0d (%s)", count, expected)};
+      if (count !== early && count !== late)
+        fail($sformatf("count %0d is %0d, expected %s", h + 1, count, expected));
+      check_model(h);
     end
     $display("%s: counts%s", case_name, summary);
   endtask
@@ -210,7 +256,8 @@ module sequencer_tb;
         position = (elapsed - FIRST_STEP) % HALF_CLOCKS;
         half     = (elapsed - FIRST_STEP) / HALF_CLOCKS;
         if (position == 0) begin
-          half_start[half] = posedge_time;
+          half_start[half]      = posedge_time;
+          half_start_edge[half] = clock_edges.size() - 1;
           current_half     = half;
           ->half_begins;
         end
@@ -301,20 +348,22 @@ module sequencer_tb;
     end
   endtask
 
-  // The 32nd edge half a clock either side of the end of the half.
-  task automatic edge_at_half_end(input real hz);
+  // The 32nd edge the given share of a clock either side of the end of the half. With no offset
+  // and a period of whole clocks, every edge lies on a clock edge.
+  task automatic edge_at_half_end(input real hz, input real offset);
     realtime first_edge;
     forever begin
       @(half_begins);
       carrier_unit.stop();
       first_edge = half_start[current_half] + (HALF_CLOCKS - SYNC_CLOCKS) * CLOCK_PERIOD
-                   + (current_half % 2 ? 0.5 : -0.5) * CLOCK_PERIOD - EDGES * 1.0e9 / hz;
+                   + (current_half % 2 ? offset : -offset) * CLOCK_PERIOD - EDGES * 1.0e9 / hz;
       #(first_edge - $realtime);
       carrier_unit.start(hz);
     end
   endtask
 
-  typedef enum {STEP, STOP_IN_THIRD_HALF, CHANGE_AT_SELECT, CHANGE_IN_COUNT, SKIP_END, HALF_END} script_t;
+  typedef enum {STEP, STOP_IN_THIRD_HALF, CHANGE_AT_SELECT, CHANGE_IN_COUNT, SKIP_END, HALF_END,
+                ON_HALF_END} script_t;
 
   task automatic run_script(input script_t script);
     case (script)
@@ -323,7 +372,8 @@ module sequencer_tb;
       CHANGE_AT_SELECT:   on_select_change(200.0e3, 300.0e3);
       CHANGE_IN_COUNT:    change_inside_count(240.0e3, 320.0e3, 11);
       SKIP_END:           edge_at_skip_end(240.0e3, 320.0e3, 10);
-      HALF_END:           edge_at_half_end(240.0e3);
+      HALF_END:           edge_at_half_end(240.0e3, 0.5);
+      ON_HALF_END:        edge_at_half_end(250.0e3, 0.0);
     endcase
   endtask
 
@@ -438,6 +488,9 @@ module sequencer_tb;
 
     open_case("edge_at_half_end");
     scripted(HALF_END);
+
+    open_case("edges_on_clock_edges");
+    scripted(ON_HALF_END);
 
     test_dropped("test_dropped_mid_count", FIRST_STEP + HALF_CLOCKS + 6000);
     test_dropped("test_dropped_after_done", 0);
