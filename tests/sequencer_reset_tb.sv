@@ -1,4 +1,4 @@
-// Reset test of the sequencer from power-up with every flop unknown, counting unknown outputs.
+// Reset test of the sequencer from power-up with every flop unknown, counting unknown outputs and flops and a late DONE.
 
 `timescale 1ns / 1ps
 
@@ -7,6 +7,8 @@ module sequencer_reset_tb;
   localparam realtime CLOCK_PERIOD    = 31.25;  // ns
   localparam int      SEQUENCE_CLOCKS = 70000;  // a whole sequence, its frame and some of the rest in SHORT
   localparam int      LOW_CLOCKS      = 1000;
+  localparam int      DONE_CLOCK      = 2 + 4000 + 4 * 16000 + 64 + 1;  // synchroniser, settle, halves, frame
+  localparam int      FLOP_CLOCKS     = 8;      // after a release, when every flop must be known
 
   // PARTS
   // Each part wakes with every flop unknown and no clock. The first is reset by RSTN, the second
@@ -28,6 +30,8 @@ module sequencer_reset_tb;
   wire  [PARTS-1:0] sdo;
   wire  [PARTS-1:0] done;
 
+  int               cycles[PARTS];
+
   carrier_model carrier_unit (.carrier(carrier));
 
   for (genvar i = 0; i < PARTS; i++) begin : part
@@ -40,6 +44,30 @@ module sequencer_reset_tb;
         .SDO    (sdo[i]),
         .DONE   (done[i])
     );
+
+    always @(posedge clk[i]) cycles[i]++;
+
+    // STATE FLOPS
+    // Every flop of the sequencer by name, so that a name the design lacks stops the compile. A
+    // unit test checks the list against the registers that the RTL assigns.
+    function automatic string unknown_flops();
+      string names;
+      names = "";
+      if ($isunknown(dut.release_sync)) names = {names, " release_sync"};
+      if ($isunknown(dut.carrier_sync)) names = {names, " carrier_sync"};
+      if ($isunknown(dut.state))        names = {names, " state"};
+      if ($isunknown(dut.phase))        names = {names, " phase"};
+      if ($isunknown(dut.timer))        names = {names, " timer"};
+      if ($isunknown(dut.half))         names = {names, " half"};
+      if ($isunknown(dut.edges))        names = {names, " edges"};
+      if ($isunknown(dut.count))        names = {names, " count"};
+      if ($isunknown(dut.results))      names = {names, " results"};
+      if ($isunknown(dut.bit_index))    names = {names, " bit_index"};
+      if ($isunknown(dut.sdo_bit))      names = {names, " sdo_bit"};
+      if ($isunknown(dut.done_flag))    names = {names, " done_flag"};
+      if ($isunknown(dut.sel_flops))    names = {names, " sel_flops"};
+      return names;
+    endfunction
   end
 
   always #(CLOCK_PERIOD / 2) clk = clk ^ clock_on;
@@ -72,6 +100,51 @@ module sequencer_reset_tb;
     end
   endtask
 
+  // UNKNOWN FLOPS
+  // Icarus takes an unknown condition as false, so a flop that missed its reset can leave the
+  // machine hung with known outputs. Each flop is counted at every check where it is unknown.
+  int unknown_flop_count = 0;
+
+  task automatic check_flops(input int p, input string where);
+    string names;
+    case (p)
+      BY_RSTN:   names = part[BY_RSTN].unknown_flops();
+      BY_TEST:   names = part[BY_TEST].unknown_flops();
+      UNCLOCKED: names = part[UNCLOCKED].unknown_flops();
+      default:   $fatal(1, "no part %0d", p);
+    endcase
+    if (names != "") begin
+      for (int c = 0; c < names.len(); c++) if (names[c] == " ") unknown_flop_count++;
+      $display("%s, %s: unknown flops%s at %.3f ns", part_name[p], where, names, $realtime);
+    end
+  endtask
+
+  // RELEASE
+  // Watches a part from a release of reset, sampling at the falling edges. DONE must rise exactly
+  // DONE_CLOCK clocks after the release, and every flop must be known FLOP_CLOCKS clocks after it.
+  int late_done_count = 0;
+
+  task automatic follow_release(input int p, input int clocks);
+    int released;
+    int elapsed;
+    bit reported;
+    released = cycles[p];
+    reported = 1'b0;
+    #1 sample(p);
+    repeat (clocks) begin
+      @(negedge clk[p]);
+      sample(p);
+      elapsed = cycles[p] - released;
+      if (elapsed == FLOP_CLOCKS) check_flops(p, $sformatf("%0d clocks after a release", FLOP_CLOCKS));
+      if (!reported && !$isunknown(done[p]) && done[p] !== (elapsed >= DONE_CLOCK)) begin
+        reported = 1'b1;
+        late_done_count++;
+        $display("%s: DONE %b at clock %0d after a release (%.3f ns), expected to rise at clock %0d",
+                 part_name[p], done[p], elapsed, $realtime, DONE_CLOCK);
+      end
+    end
+  endtask
+
   // Tester inputs move a quarter period after the falling clock edge.
   task automatic quarter_after_fall(input int p);
     @(negedge clk[p]);
@@ -101,24 +174,26 @@ module sequencer_reset_tb;
     watch(BY_RSTN, 0);
     clock_on[BY_RSTN] = 1'b1;
     watch(BY_RSTN, 10);
+    check_flops(BY_RSTN, "RSTN low and clocked");
     quarter_after_fall(BY_RSTN);
     rstn[BY_RSTN] = 1'b1;
-    watch(BY_RSTN, SEQUENCE_CLOCKS);
+    follow_release(BY_RSTN, SEQUENCE_CLOCKS);
     quarter_after_fall(BY_RSTN);
     test[BY_RSTN] = 1'b0;
     watch(BY_RSTN, LOW_CLOCKS);
     quarter_after_fall(BY_RSTN);
     test[BY_RSTN] = 1'b1;
-    watch(BY_RSTN, LOW_CLOCKS);
+    follow_release(BY_RSTN, LOW_CLOCKS);
 
     // RESET BY TEST
     test[BY_TEST] = 1'b0;
     watch(BY_TEST, 0);
     clock_on[BY_TEST] = 1'b1;
     watch(BY_TEST, LOW_CLOCKS);
+    check_flops(BY_TEST, "TEST low and clocked");
     quarter_after_fall(BY_TEST);
     test[BY_TEST] = 1'b1;
-    watch(BY_TEST, SEQUENCE_CLOCKS);
+    follow_release(BY_TEST, SEQUENCE_CLOCKS);
     quarter_after_fall(BY_TEST);
     test[BY_TEST] = 1'b0;
     watch(BY_TEST, LOW_CLOCKS);
@@ -131,11 +206,15 @@ module sequencer_reset_tb;
     expect_unknown_state(UNCLOCKED);
     clock_on[UNCLOCKED] = 1'b1;
     watch(UNCLOCKED, LOW_CLOCKS);
+    check_flops(UNCLOCKED, "TEST low and clocked");
     quarter_after_fall(UNCLOCKED);
     test[UNCLOCKED] = 1'b1;
-    watch(UNCLOCKED, SEQUENCE_CLOCKS);
+    follow_release(UNCLOCKED, SEQUENCE_CLOCKS);
 
-    $display("unknown_outputs = %0d", unknown_outputs);
+    // The figure counts every failed check, so a machine that hangs with known outputs fails too.
+    $display("unknown outputs %0d, unknown flops %0d, releases with DONE off its clock %0d",
+             unknown_outputs, unknown_flop_count, late_done_count);
+    $display("unknown_outputs = %0d", unknown_outputs + unknown_flop_count + late_done_count);
     $finish;
   end
 
