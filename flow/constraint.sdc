@@ -5,6 +5,10 @@ create_clock -name clk -period 31.25 [get_ports CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# FANOUT
+# The Liberty sets no fanout limit, and without one the fanout check has nothing to count.
+set_max_fanout 10 [current_design]
+
 # ASYNCHRONOUS INPUTS
 # RSTN and TEST reset the flops asynchronously and are released through a synchroniser, and the
 # carrier is synchronised, so none of them has a timed path.
