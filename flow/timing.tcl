@@ -20,7 +20,9 @@ foreach port {SDO DONE} {
 
 # ELECTRICAL CHECKS
 # Marker lines enclose each list of violators, so that an empty list can be told from a check
-# that never ran. The limit is that of the worst pin, and 1e30 means no limit at all.
+# that never ran. The limit is that of the worst pin, and 1e30 means no limit at all. The
+# violators are counted from the report because sta::max_fanout_violation_count crashes this
+# OpenROAD outside the flow once a fanout limit is set.
 foreach check {max_slew max_capacitance max_fanout} {
   puts "check $check limit [sta::${check}_check_limit]"
   report_check_types -$check -violators -digits 4 -no_line_splits
