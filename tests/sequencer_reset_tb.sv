@@ -1,4 +1,4 @@
-// Reset test of the sequencer from power-up with every flop unknown, counting unknown outputs and flops and a late DONE.
+// Reset test of the sequencer from power-up with every flop unknown.
 
 `timescale 1ns / 1ps
 
