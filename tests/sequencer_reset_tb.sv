@@ -211,10 +211,11 @@ module sequencer_reset_tb;
     test[UNCLOCKED] = 1'b1;
     follow_release(UNCLOCKED, SEQUENCE_CLOCKS);
 
-    // The figure counts every failed check, so a machine that hangs with known outputs fails too.
-    $display("unknown outputs %0d, unknown flops %0d, releases with DONE off its clock %0d",
-             unknown_outputs, unknown_flop_count, late_done_count);
-    $display("unknown_outputs = %0d", unknown_outputs + unknown_flop_count + late_done_count);
+    // FIGURES
+    // A machine that hangs with known outputs shows only in the flops and in DONE.
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_flops = %0d", unknown_flop_count);
+    $display("done_off_clock = %0d", late_done_count);
     $finish;
   end
 
