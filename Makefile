@@ -93,11 +93,11 @@ crossings: build
 	{ signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 2>&1 \
 		|| echo "crossings exited with $$?"; } | tee runs/crossings.txt
 
-# The slow-ramp start-up row runs at tt in CI, because one run takes half of its wall time.
+# The slow-ramp start-up row runs at tt in CI, because one run takes over a third of its wall time.
 startup-corners: build
 	mkdir -p runs
-	{ signoff sim signoff/hakea.toml startup_slow --corner ss_cold,ff_hot 2>&1 \
-		|| echo "startup_slow exited with $$?"; } | tee runs/startup_slow_corners.txt
+	{ signoff sim signoff/hakea.toml startup --corner ss_cold,ff_hot --at tramp=10m 2>&1 \
+		|| echo "startup exited with $$?"; } | tee runs/startup_slow_corners.txt
 
 # The jitter deck sizes its sources from the schematic's device names, so it runs on the schematic.
 ring-jitter: build

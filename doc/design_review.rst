@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, from the specification and the plan alone, by
 working concrete cases through it by hand. Nothing was simulated in the review. A second reading
 of the plan added R13 to R15. The first cut was then reviewed from its netlists and from cases
-rerun on it, which added DR16 to DR22.
+rerun on it, which added DR16 to DR22. The complete chain was reviewed from its netlists, layouts,
+logic and benches, with cases and mutations rerun on copies, which added DR23 to DR32.
 Each finding below is kept with the test or run that now covers it.
 
 .. list-table::
@@ -45,8 +46,8 @@ Each finding below is kept with the test or run that now covers it.
      - SEL came from flops and CLK is stopped in the implant, so a missed reset can cut the
        electrodes off.
      - serious
-     - TEST low forces ELECTRODE through the decode without a clock, every flop has an asynchronous
-       reset, the power-on reset drives it, and the test pads have weak pulls.
+     - TEST low forces ELECTRODE through the TEST gate on the select flops without a clock, every
+       flop has an asynchronous reset, the power-on reset drives it, and the test pads have weak pulls.
      - case ``electrode_with_unknown_flops`` of the sequencer bench (``sequencer_bench`` row), and
        the Icarus reset test (``sequencer_reset``)
    * - DR6
@@ -184,3 +185,88 @@ Each finding below is kept with the test or run that now covers it.
      - CI wall time printed by ``.ci/run``: 1187 s on a clean clone of 4f82124, longest run
        the self-test at 768 s. With the model and the test-mode bench in, 2899 s on fee0a6d,
        over the aim (Design failures, Run time)
+   * - DR23
+     - At sf, 1.7 V and 50 C, res and cap nominal, linearity is 1.25 % without mismatch and 0.60 to
+       2.43 % over ten samples, and the high-pass corner 1.53 to 4.06 Hz.
+     - serious
+     - Open.
+     - listed in the pending list
+   * - DR24
+     - Thirty mismatch samples at tt give a high-pass corner of 2.39 Hz in one.
+     - serious
+     - Open.
+     - listed in the pending list
+   * - DR25
+     - A chain deck with both electrodes driven fell back to a transient operating point in three of
+       ten samples, with an LNA gain of 0.001 to 0.02.
+     - serious
+     - Open.
+     - listed in the pending list
+   * - DR26
+     - Magic's antenna check on ``hakea_gm`` gave an effective metal3 ratio of 915 against 400 on the
+       SETTLEB track to the gate of ``XMSW``, which holds the 4 GOhm bias-filter node.
+     - serious
+     - A metal4 bridge 5 um before the gate, with no change to the schematic. signoff runs no
+       antenna rules, so the pending list keeps a ``tool:`` item for it.
+     - Magic's antenna check in ``make layout`` on every drawn cell, and the fault
+       ``gm_settleb_metal3_run`` of the ``hakea_gm`` configuration
+   * - DR27
+     - SEL was decoded from the state flops through gates, and the flow recodes the states one-hot,
+       so at the change from SETTLE to STEP_POS SEL could pass through ELECTRODE or STEP_NEG (up to
+       0.89 and 0.55 ns in STA at the slow corner), and at the end of the last half through
+       STEP_POS.
+     - minor
+     - SEL comes from two flops loaded with the code of the next state, gated only by TEST. The
+       change from SHORT to STEP_POS still moves both bits, with a skew of at most 0.34 ns at the
+       slow corner and 0.12 ns at the fast corner in STA.
+     - ``sequencer_bench`` and ``sequencer_reset``, and a trace of the routed netlist, run once:
+       each SEL bit is a flop through one gate with TEST
+   * - DR28
+     - The restorer rows of ``hakea_vco`` put ``XMKL1``, ``XMKL2`` and ``XMRL0`` 8.1 um off their
+       partners' centroids, and the PMOS row of ``hakea_gm`` put ``XMO1`` and ``XMO2`` 7.2 um on
+       opposite sides of their loads' centroids.
+     - minor
+     - Common-centroid orders ``D K B J L K B D``, ``D E F G F D`` and ``D I R R I D A B A O P B B A
+       D`` at the same area. Those offsets are now zero. ``XMRL2`` now sits 10.9 um off ``XMRD``,
+       which only scales the limit and the keeper together.
+     - signoff runs of ``hakea_gm`` and ``hakea_vco`` (``gm_slope`` 0.6263 nA/mV and
+       ``vco_carrier`` 238.4 kHz at tt, as before)
+   * - DR29
+     - CI took 252 CPU-minutes, which a machine with two cores cannot run in 120 minutes.
+     - serious
+     - Every transient runs for the periods that its figure needs. The gain, supply, test-mode and
+       model benches run their core sweeps on a driven core alone instead of beside the whole
+       chain. The self-test's tester clock is an event-driven gate, because a ``d_osc`` toggles
+       at most once an analog step and held the step at 10 ns.
+     - CPU and wall time printed by ``.ci/run`` and recorded in ``runs/ci.txt``, and each shortened
+       figure before and after in ``runs/ci_budget.txt``
+   * - DR30
+     - A count one clock short at the half end passed the sequencer bench (4266 for 4267). The reset
+       test passed with the reset of ``timer`` or ``bit_index`` removed, because the machine hangs
+       with known outputs. The flow's parser passed with ``set_output_delay`` removed (setup slack
+       22.5 ns) and would pass one corner. The model's extraction passed an unsquared noise density,
+       swapped real and imaginary LNA parts, a conjugated phase, cold and hot swapped and a doubled
+       gain in its figures.
+     - serious
+     - Counts rebuilt exactly from the recorded clock and carrier edges, with two values only for
+       an edge within 1 ps of a clock edge. DONE at its exact clock and every listed flop known
+       after each release. Tolerated port names pinned, finite slack on SDO and DONE, exactly the
+       slow and fast corners on their own Liberty, and slew, capacitance and fanout violators
+       counted at both. Known-answer tests of the model's extraction and figures, and a second
+       parameter case with 1/f noise and a lagging LNA.
+     - faults ``sequencer_count_short_at_half_end``, ``sequencer_timer_not_reset``,
+       ``sequencer_bit_index_not_reset`` and the five ``model_*`` faults, own rows
+       ``sequencer_reset_flops``, ``sequencer_reset_done`` and the three violation rows of the flow,
+       and the no-output-delay, tight-limit, clock-root-fanout and one-corner reports in the flow's
+       unit tests
+   * - DR31
+     - The model's receiver sees a noiseless carrier with no channel loss, so F1 is 1.0 at twice the
+       chain's noise.
+     - serious
+     - Open.
+     - listed in the pending list
+   * - DR32
+     - Four mismatch samples of the test-mode bench at tt give 0.29 to 2.53 %.
+     - serious
+     - Open.
+     - listed in the pending list

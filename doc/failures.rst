@@ -62,11 +62,16 @@ Sequencer in d_cosim
 
 - **SEL read ELECTRODE in test mode with the clock stopped.** Verilator starts every flop at zero
   and sees no reset edge, so the SHORT reset value of the select register was never loaded. Fixed
-  by decoding SEL from the state flops, whose all-zero value is the SHORT settle.
+  by decoding SEL from the state flops, whose all-zero value is the SHORT settle. That decode could
+  pass through ELECTRODE or STEP_NEG after the flow recoded the states, so the select flops came
+  back holding SEL ^ SHORT, whose all-zero value is SHORT too.
 - **Self-test counts were garbage (31, 25615, ...).** With analog time steps of up to 100 ns, one
-  step spanned several clock edges, and d_cosim lost or misordered its input events. A reduced
-  deck with the real ring reproduced it in one minute. Fixed by a maximum step of 10 ns in the
-  selftest deck, under half a clock period.
+  step spanned several clock edges. A reduced deck with the real ring reproduced it in one minute.
+  Fixed by a maximum step of 10 ns in the selftest deck, under half a clock period. The cause was
+  the tester's ``d_osc``, not d_cosim: a ``d_osc`` works out its next edge only at an analog time
+  point, so it toggles at most once a step (964 and 33 919 counts at a 50 ns step). The clock is now
+  a NOR gate that feeds back on itself through a 15.625 ns delay, held low by a ``d_source`` through
+  the operating point, and the deck runs at a 50 ns step.
 - **vlnggen named the library after its first .v argument** and wrote a hidden ``.so`` from ``.sv``
   sources. Fixed by linking the wrapper as ``hakea_seq_cosim.v`` and passing ``-sv``.
 - **eprvcd writes initial values before any time stamp,** which the decoder rejected. The decoder
