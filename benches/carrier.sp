@@ -19,7 +19,7 @@ Rvtest vtest_s vtest 50
 
 .control
 save tissue xdut.outp xdut.outn xdut.sel0 xdut.sel1 vdd
-tran 10n 200u
+tran 10n 120u
 wrdata tissue.txt v(tissue)
 let level = (vecmax(v(tissue)) + vecmin(v(tissue))) / 2
 meas tran t1 when v(tissue)=$&level rise=5
@@ -27,8 +27,8 @@ meas tran t2 when v(tissue)=$&level rise=25
 let rest_khz = 20 / (t2 - t1) / 1e3
 print rest_khz
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
-meas tran lna_cm_v avg lna_cm from=100u to=200u
+meas tran lna_cm_v avg lna_cm from=60u to=120u
 let sel_code = (v(xdut.sel0) - v(xdut.sel1)) / v(vdd)
-meas tran sel_short avg sel_code from=100u to=200u
+meas tran sel_short avg sel_code from=60u to=120u
 .endc
 .end

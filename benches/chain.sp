@@ -15,8 +15,9 @@ Rbias vdd ibias 1g
 .control
 save tissue xdut.outp xdut.outn
 * The tissue node follows each carrier edge through 2 kOhm and the 5 pF output capacitor in about
-* 10 ns. Longer steps would step over an edge and scatter the demodulated periods.
-tran 20n 1.22m
+* 10 ns. Steps of 100 ns stepped over the edges and scattered the demodulated periods, and 40 ns
+* moves the gain by under 1 % from 10 ns.
+tran 40n 1.22m
 wrdata tissue.txt v(tissue)
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
 meas tran lna_cm_v avg lna_cm from=0.2m to=1.22m

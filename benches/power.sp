@@ -13,11 +13,11 @@ Rbias vdd ibias 1g
 .ic v(xdut.xcore.xvco.n1)=0
 
 .control
-tran 20n 300u
-meas tran idd avg i(VDD) from=100u to=300u
+tran 20n 200u
+meas tran idd avg i(VDD) from=100u to=200u
 let normal_uw = -idd * v(vdd)[0] * 1e6
 print normal_uw
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2
-meas tran lna_cm_v avg lna_cm from=100u to=300u
+meas tran lna_cm_v avg lna_cm from=100u to=200u
 .endc
 .end

@@ -14,9 +14,9 @@ Vvtest vtest_s 0 dc 1.0 pwl(0 0 {tramp} 1.0)
 Rvtest vtest_s vtest 50
 
 * TESTER CLOCK
-* 32 MHz from a gate that feeds back on itself through its own delay. Its edges are events of their
-* own, whereas a d_osc toggles at most once an analog step and so held the step below half a clock
-* period.
+* 32 MHz from a gate that feeds back on itself through its own delay, so its edges fall exactly
+* on the clock period whatever the analog step. A d_osc works out its next edge only at analog time
+* points, and needed a 10 ns step.
 Aclk_enable [clk_hold] tester_clock_hold
 .model tester_clock_hold d_source input_file="$ROOT/benches/tester_start.txt"
 Aclk [clk clk_hold] clk tester_clock
@@ -24,7 +24,9 @@ Aclk [clk clk_hold] clk tester_clock
 
 .control
 save xdut.outp xdut.outn xdut.sel1 xdut.sel0 vdd
-tran 50n 2.6m uic
+* The step stays under half a clock period, so no analog step holds two clock edges. At 50 ns the
+* counts of the first two halves came out wrong (1929 and 35071 clocks).
+tran 15n 2.6m uic
 eprvcd clk xdut.sdo_d xdut.done_d > selftest.vcd
 wrdata steps.txt v(xdut.outp)-v(xdut.outn) v(xdut.sel1) v(xdut.sel0)
 let lna_cm = (v(xdut.outp) + v(xdut.outn)) / 2

@@ -67,11 +67,14 @@ Sequencer in d_cosim
   back holding SEL ^ SHORT, whose all-zero value is SHORT too.
 - **Self-test counts were garbage (31, 25615, ...).** With analog time steps of up to 100 ns, one
   step spanned several clock edges. A reduced deck with the real ring reproduced it in one minute.
-  Fixed by a maximum step of 10 ns in the selftest deck, under half a clock period. The cause was
-  the tester's ``d_osc``, not d_cosim: a ``d_osc`` works out its next edge only at an analog time
-  point, so it toggles at most once a step (964 and 33 919 counts at a 50 ns step). The clock is now
-  a NOR gate that feeds back on itself through a 15.625 ns delay, held low by a ``d_source`` through
-  the operating point, and the deck runs at a 50 ns step.
+  Fixed by a maximum step of 10 ns in the selftest deck, under half a clock period. Part of the
+  cause was the tester's ``d_osc``, which works out its next edge only at an analog time point and
+  so toggles at most once a step (964 and 33 919 counts at a 50 ns step). The clock is now a NOR
+  gate that feeds back on itself through a 15.625 ns delay, held low by a ``d_source`` through the
+  operating point. With that clock a 50 ns step still gave wrong counts in the first two halves
+  (1929 and 35 071) once the drawn core had changed slightly, where it had given the right ones
+  before. The deck therefore keeps the step under half a clock period, at 15 ns, so that no step
+  holds two clock edges, and the self-test runs in 586 s against 852 s alone at tt.
 - **vlnggen named the library after its first .v argument** and wrote a hidden ``.so`` from ``.sv``
   sources. Fixed by linking the wrapper as ``hakea_seq_cosim.v`` and passing ``-sv``.
 - **eprvcd writes initial values before any time stamp,** which the decoder rejected. The decoder

@@ -6,6 +6,12 @@ import os
 import re
 import sys
 
+from meas import spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HELD_DECK = os.path.join(ROOT, "benches", "chain_noise.sp")
+RING_DECK = os.path.join(ROOT, "benches", "chain_noise_ring.sp")
+
 
 class NoiseError(ValueError):
     pass
@@ -196,21 +202,39 @@ def compose(control, nbr, stages_p, stages_n, slopes, ring):
     return figures
 
 
+def simulate(folder, header, netlist):
+    """The held chain's noise runs, then the ring copy at the chain's control current."""
+    spice.simulate_bench(folder, "held", header, netlist, HELD_DECK)
+    held = spice.read_figures(os.path.join(folder, "held.txt"), ("ictl_rest", "ictl_gain_1k"))
+    variables = {name: f"{value:.9g}" for name, value in held.items()}
+    spice.simulate_bench(folder, "ring", header, netlist, RING_DECK, variables)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run's folder: the bench's rawfiles and slopes.txt, and the cells it simulated (cells.spice)")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run's folder: the bench's rawfiles and slopes.txt, and the cells it simulated (cells.spice)")
+    parser.add_argument("--simulate", action="store_true", help="run the bench's decks in the folder first")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' subcircuits")
     arguments = parser.parse_args(argv)
     folder = arguments.folder
+    if folder is None:
+        parser.error("no folder, and no SIGNOFF_DIR")
+    if arguments.simulate and (arguments.header is None or arguments.netlist is None):
+        parser.error("--simulate needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
 
     try:
+        if arguments.simulate:
+            simulate(folder, arguments.header, arguments.netlist)
         control = device_totals(read_raw(os.path.join(folder, "ictl_noise.raw")), "inoise")
         nbr = device_totals(read_raw(os.path.join(folder, "nbr_noise.raw")), "onoise")
         stages_p = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_p_noise.raw")), "onoise") for stage in STAGES}
         stages_n = {stage: device_totals(read_raw(os.path.join(folder, f"stage{stage}_n_noise.raw")), "onoise") for stage in STAGES}
         slopes = read_slopes(os.path.join(folder, "slopes.txt"))
-        ring = ring_groups(read_subckt(os.path.join(folder, "cells.spice"), RING_CELL))
+        ring = ring_groups(read_subckt(arguments.netlist or os.path.join(folder, "cells.spice"), RING_CELL))
         figures = compose(control, nbr, stages_p, stages_n, slopes, ring)
-    except NoiseError as error:
+    except (NoiseError, spice.SpiceError, spice.FigureError) as error:
         print(f"chainnoise: {error}", file=sys.stderr)
         return 1
 
