@@ -94,9 +94,10 @@ crossings: build
 		|| echo "crossings exited with $$?"; } | tee runs/crossings.txt
 
 # The slow-ramp start-up row runs at tt in CI, because one run takes over a third of its wall time.
+# The late-IBIAS row would add its own 10 ms ramp, so ibias_on is held at 0 and samples are off.
 startup-corners: build
 	mkdir -p runs
-	{ signoff sim signoff/hakea.toml startup --corner ss_cold,ff_hot --at tramp=10m 2>&1 \
+	{ signoff sim signoff/hakea.toml startup --corner ss_cold,ff_hot --at tramp=10m --at ibias_on=0 --samples 0 2>&1 \
 		|| echo "startup exited with $$?"; } | tee runs/startup_slow_corners.txt
 
 # The jitter deck sizes its sources from the schematic's device names, so it runs on the schematic.

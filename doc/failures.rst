@@ -272,6 +272,12 @@ Test mode
   about 93.2. The ss_cold conversion gain of the gain bench (18.33 Hz/uV) is then about 2 % low,
   which no limit is near, and the model's gain error at ss_cold (1.4 %) comes mostly from it. It is
   not mended yet.
+- **Open observation: the LNA's .ac gain moves with the rest of the deck.** The LNA's operating
+  point alone (``benches/lna_fixture.sp``) gives 96.44 at 1 kHz at tt, where the same chain beside
+  a driven core gave 96.29. At ff_hot the .ac gain now reads 1.5 % below the step gain (test-mode
+  error 1.33 % against 0.06 % before), while at ss_cold the earlier 1.8 % gap closed to 0.3 %
+  (0.42 % against 2.04 %). The teraohm nodes take whatever point gmin stepping reaches, as in the
+  ss_cold note above. It is not mended yet.
 
 Model
 -----

@@ -145,12 +145,12 @@ make test      # unit tests, lint, the d_cosim smoke test, and signoff run on ev
 
 Both build what they need first: the Verilator library for `d_cosim` under `build/cosim/` and a
 Python venv under `build/venv/`. CI runs `.ci/run`, which calls `make test` and prints
-`signoff/pending` and its wall time.
+`signoff/pending`, its wall time and its CPU time (user and system time of everything it ran).
 
 The model runs a user's own electrode record (two columns, time in s and microvolts) through the
 chain at tt, and prints the detected spikes, and F1 when the true spike times are given (one a
 line). `make model-params` writes its parameters first, from the model bench at tt (about
-6 minutes):
+3 minutes):
 
 ```
 make model-params
@@ -174,16 +174,20 @@ These targets run what CI does not, and write their results to `runs/`, failures
 | `make ring-jitter` | the ring's period jitter from seeded `trrandom` sources sized by `.noise`, on the schematic |
 
 `make layout` draws `hakea_gm` and `hakea_vco` into `build/layout/` with one Magic script each in
-`layout/`, and `make layout-png` renders them into `doc/`. Each drawn cell has its own
-configuration (`signoff/hakea_gm.toml`, `signoff/hakea_vco.toml`), and the chain's configuration
-simulates their extraction.
+`layout/`, checks each with Magic's `antennacheck` (log in the cell's build folder, and any
+violation or unfinished check fails the build), and `make layout-png` renders them into `doc/`
+with their device groups named. signoff runs no antenna rules, so the pending list keeps that
+check as a `tool:` item. Each drawn cell has its own configuration (`signoff/hakea_gm.toml`,
+`signoff/hakea_vco.toml`), and the chain's configuration simulates their extraction.
 
 ## Simulation notes
 
 - Every simulation runs with `gmin=1e-18`. ngspice's default of 1 pS across each junction is
   larger than the conductance of the LNA's pseudo-resistors.
-- The selftest deck limits the analog step to 10 ns, under half a clock period. With longer steps
-  `d_cosim` lost input events and the counts were wrong.
+- The self-test's tester clock is a NOR gate that feeds back on itself through a 15.625 ns delay,
+  so its edges fall on the clock period whatever the analog step. The deck still limits the step
+  to 15 ns, under half a clock period, because at 50 ns the counts of the first halves were
+  wrong.
 - Benches that start from the operating point hold one ring node low in `.ic`, so the ring starts
   from one side instead of its balanced point.
 - The supply figure is composed from `.ac` of the LNA at 50 Hz and the core's static slopes from
@@ -191,8 +195,12 @@ simulates their extraction.
 - Carrier frequencies are timed on the ring's last node (`xvco.n3`), whose slow edges give exact
   crossing times at any step. The carrier itself is recorded for `period_ratio_min`, the shortest
   period over the median, which shows a runt or a double edge.
-- The gain and supply fixtures end the first chain at the transconductor, whose control current
-  runs into a fixed voltage, so only the swept core's ring runs in their transients.
+- The gain, supply, test-mode and model benches run in two decks each: the chain from the
+  electrodes to the transconductor (`benches/lna_fixture.sp`), whose control current runs into a
+  fixed voltage, for the operating point, `.ac` and the step, and then a driven core alone
+  (`benches/core_fixture.sp`) for the transients, at the LNA's common mode and gain from the first
+  deck. The chain noise bench runs its ring copy alone in the same way. A transient of the core
+  alone costs about a third of one beside the chain.
 - The chain's whole-input noise (`chain_noise`) finds the ring's own devices by their nets in the
   simulated netlist, because the extraction renumbers them. The ring nets are labelled in the
   layout for that reason.
