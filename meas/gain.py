@@ -19,14 +19,7 @@ SWEEP_SKIP = 3
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' subcircuits")
-    arguments = parser.parse_args(argv)
-    for name in ("folder", "header", "netlist"):
-        if getattr(arguments, name) is None:
-            parser.error(f"no --{name}, and no SIGNOFF_ variable for it")
+    arguments = spice.bench_arguments(argparse.ArgumentParser(description=__doc__), argv)
     folder = arguments.folder
 
     try:

@@ -41,6 +41,18 @@ def simulate(deck, log, cwd):
     return time.monotonic() - start
 
 
+def bench_arguments(parser, argv=None, required=("folder", "header", "netlist")):
+    """Parse a command bench's run folder, header and netlist, which signoff passes in SIGNOFF_ variables."""
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' subcircuits")
+    arguments = parser.parse_args(argv)
+    for name in required:
+        if getattr(arguments, name) is None:
+            parser.error(f"no --{name}, and no SIGNOFF_ variable for it")
+    return arguments
+
+
 def simulate_bench(folder, name, header, netlist, bench, variables=None):
     """Run a bench deck in the corner's header and cells, with its control variables set first.
 

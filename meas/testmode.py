@@ -169,14 +169,8 @@ def simulate_sequencer(folder, record, table=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' subcircuits")
     parser.add_argument("--supply", type=float, default=os.environ.get("SIGNOFF_VDD"), help="VDD, V")
-    arguments = parser.parse_args(argv)
-    for name in ("folder", "header", "netlist", "supply"):
-        if getattr(arguments, name) is None:
-            parser.error(f"no --{name}, and no SIGNOFF_ variable for it")
+    arguments = spice.bench_arguments(parser, argv, ("folder", "header", "netlist", "supply"))
     folder = arguments.folder
 
     try:
