@@ -93,7 +93,7 @@ crossings: build
 	{ signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 2>&1 \
 		|| echo "crossings exited with $$?"; } | tee runs/crossings.txt
 
-# The slow-ramp start-up row runs at tt in CI, because one run takes over a third of its wall time.
+# The slow-ramp start-up row runs at tt in CI, because one run takes over half of its wall time.
 # The late-IBIAS row would add its own 10 ms ramp, so ibias_on is held at 0 and samples are off.
 startup-corners: build
 	mkdir -p runs
