@@ -95,33 +95,34 @@ Operating conditions
 
 IBIAS sets every current in the macro, and the conversion gain follows it. Its noise reaches the
 input mostly through the transconductor's bias line, which is low-passed on chip. The chain noise
-bench gives 0.023 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt in the
+bench gives 0.019 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt in the
 CI run below, so a reference with up to 20 pA/sqrt(Hz) of white noise between 300 Hz and 6 kHz
 adds under 1 uVrms.
 
 Results
 -------
 
-Every figure below comes from the CI run (``.ci/run``) on a clean clone of commit fee0a6d, which
+Every figure below comes from the CI run (``.ci/run``) on a clean clone of commit 67d57c3, which
 ended in SIGNOFF PASS for the chain and for both drawn cells. The view column says what each
 bench simulates. A blank corner is not run in CI: the self-test at ss_cold and ff_hot is recorded
-by ``make selftest-corners`` (21.51, 19.10 and 23.46 Hz/uV at tt, ss_cold and ff_hot on 4f82124,
-before K was set, which is 21.08, 18.73 and 23.00 with K applied), and the slow ramp by
-``make startup-corners`` (0 us at both). The noise rows are ``.noise`` estimates. The
-sequencer's slacks are the worse of the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-corners, routed on sky130hd at 32 MHz with a 5 % derate.
+by ``make selftest-corners`` (21.09, 18.72 and 22.95 Hz/uV at tt, ss_cold and ff_hot on df27d54),
+and the slow ramp by ``make startup-corners`` (0 us at both). A row with settings of its own
+names them beside its figure (a 10 ms ramp, IBIAS 1 ms late). The noise rows are ``.noise``
+estimates. The sequencer's slacks and violation counts are the worse of the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) corners, routed on sky130hd at 32 MHz with a 5 % derate and
+a fanout limit of 10.
 
 .. include:: results.rst
 
 Main curves
 -----------
 
-The curves below come from ``make datasheet-plots``, which runs the model bench at tt, ss_cold and
-ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``. In order, they are the
-carrier against the input at the LNA (the core sweep, referred to the input by the LNA's gain at
+The curves below come from ``make datasheet-plots`` on the benches of 67d57c3, which runs the model
+bench at tt, ss_cold and ff_hot and the noise bench at tt, and draws them with ``doc/plots.py``. In
+order, they are the carrier against the input at the LNA (the core sweep, referred to the input by the LNA's gain at
 1 kHz, with the model's fitted curve), the LNA's gain behind the electrode against frequency, the
 input-referred noise density of the chain up to the ring's control node (the ring's references
-add 0.56 uVrms more in the chain noise row), and the LNA's gain at 1 kHz against the electrode's
+add 0.55 uVrms more in the chain noise row), and the LNA's gain at 1 kHz against the electrode's
 capacitance.
 
 .. image:: carrier_curve.png

@@ -235,11 +235,13 @@ Each finding below is kept with the test or run that now covers it.
      - CI took 252 CPU-minutes, which a machine with two cores cannot run in 120 minutes.
      - serious
      - Every transient runs for the periods that its figure needs. The gain, supply, test-mode and
-       model benches run their core sweeps on a driven core alone instead of beside the whole
-       chain. The self-test's tester clock is an event-driven gate, because a ``d_osc`` toggles
-       at most once an analog step and held the step at 10 ns.
-     - CPU and wall time printed by ``.ci/run`` and recorded in ``runs/ci.txt``, and each shortened
-       figure before and after in ``runs/ci_budget.txt``
+       model benches run their transients on a driven core alone, and the chain noise bench its
+       ring copy, instead of beside the whole chain. The self-test's tester clock is an
+       event-driven gate, at a 15 ns step instead of 10 ns. Every start-up row runs on the
+       ``startup`` bench, so the 10 ms ramp starts with the locked start-up row.
+     - CPU and wall time printed by ``.ci/run``: 69 CPU-minutes and 893 s on a clean clone of
+       67d57c3 (``runs/ci.txt``), each bench's time and each shortened figure before and after in
+       ``runs/ci_budget.txt``
    * - DR30
      - A count one clock short at the half end passed the sequencer bench (4266 for 4267). The reset
        test passed with the reset of ``timer`` or ``bit_index`` removed, because the machine hangs

@@ -225,6 +225,12 @@ Layout
   on stderr, so the 40 um capacitor of ``hakea_gm`` was drawn 30 um square. Fixed by passing
   ``wmax 40 lmax 40``.
 - **Vias under the MIM and too close to a gate riser** (capm.8, via2.4, m2.2) were moved.
+- **The SETTLEB track broke the antenna rule.** It ran on metal3 from the port at the left edge to
+  the gate of ``XMSW`` near x = 271 um, an effective ratio of 915 against 400 on a gate that holds
+  the 4 GOhm bias-filter node. Fixed by a metal4 bridge 5 um before the gate.
+- **Magic's antennacheck reported nothing.** Without ``antennacheck debug`` it says that it ran and
+  prints no violation even where there is one. The check in ``make layout`` runs in debug mode, and
+  also fails when its own start and end lines or the cell are missing.
 
 Run time
 --------
@@ -239,14 +245,15 @@ Run time
   100 ns steps across the tissue node's 10 ns edges, with trapezoidal ringing, and the demodulated
   periods scattered (``period_ratio_min`` 0.943, gain 20.70 Hz/uV). Fixed by a 20 ns step in the
   chain bench, which gives 20.945 Hz/uV against 20.953 at 10 ns and takes 495 s.
-- **Open: CI took 2899 s with the model and the test-mode bench in.** On fee0a6d every row
-  passed, but the run is over the 30 minutes that CI aims at. The model adds 566 s a corner, the
-  test-mode bench 262 to 320 s, and the planted faults 486 s after the rows. The machine also ran
-  about half again slower than before (self-test 1532 s against 768 s on 4f82124). signoff starts
-  the benches in the order of the locked rows, so the self-test, the longest run, started only
-  666 s in, behind the 30 supply samples. The supply bench's four transients were shortened from
-  110 to 80 us for that run. Shorter sweeps in the gain, test-mode and model benches are the next
-  step, and have not been tried.
+- **CI took 2899 s with the model and the test-mode bench in.** On fee0a6d every row passed,
+  but the run was over the 30 minutes that CI aims at, and on 7eb8429 it took 252 CPU-minutes,
+  more than a machine with two cores runs in 120 minutes. Most of it was transients longer than
+  their figures need and core sweeps that carried the whole chain beside the swept core: a
+  transient of the driven core alone costs about a third, because the chain's devices are solved
+  at every time point even where nothing in them moves. Fixed by two decks for each such bench
+  (the chain's operating point and ``.ac``, then the core alone at the chain's common mode and
+  gain), shorter records, the self-test clock below and every start-up row on one bench. CI now
+  takes 893 s and 69 CPU-minutes (``runs/ci_budget.txt``).
 - **An analog CLK pad tripled the self-test.** With the tester clock driven through a dac_bridge
   onto an analog CLK node with a transistor pull-down, 0.4 ms of the self-test ran over 7 minutes
   against 123 s with the digital clock, before it was stopped. CLK therefore stays an event-driven

@@ -98,13 +98,21 @@ def number(value):
 
 
 def corner_text(values, corner):
-    """The value at a corner, or the range over its mismatch samples."""
+    """The value at a corner, the range over its mismatch samples, or its value at the row's own settings."""
     if corner in values:
         return number(values[corner])
     samples = [value for where, value in values.items() if where.startswith(corner + " sample ")]
-    if not samples:
-        return ""
-    return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+    if samples:
+        return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+    # A row with settings of its own (at = {...}) is written as "CORNER NAME=VALUE ...".
+    settings = {where.split(" ", 1)[1]: value for where, value in values.items()
+                if where.startswith(corner + " ") and "=" in where.split(" ", 1)[1]}
+    if len(settings) == 1:
+        (where, value), = settings.items()
+        return f"{number(value)} ({where})"
+    if settings:
+        return f"{number(min(settings.values()))} to {number(max(settings.values()))} ({len(settings)} settings)"
+    return ""
 
 
 def records(configs):

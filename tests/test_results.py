@@ -31,6 +31,12 @@ class ResultsTable(unittest.TestCase):
             values = results.read_values(case(name))
             self.assertEqual(results.corner_text(values["spread"], "tt"), "3 to 7.5 (3 samples)")
 
+    def test_row_settings_named(self):
+        values = results.read_values(case("values.csv"))
+        self.assertEqual(results.corner_text(values["ramp"], "tt"), "0 (tramp=10m)")
+        self.assertEqual(results.corner_text(values["ramp"], "ss_cold"), "4.5 (tramp=10m)")
+        self.assertEqual(results.corner_text(values["ramp"], "ff_hot"), "")
+
     def test_garbled_value_fails(self):
         with self.assertRaises(results.ResultsError):
             results.read_values(case("garbled.csv"))

@@ -11,3 +11,10 @@ figure = "supply.mv_per_v"
 max = 30
 unit = "mV/V"
 samples = 3
+
+[[spec]]
+name = "ramp"
+figure = "startup.settle_us"
+max = 1000
+unit = "us"
+at = {tramp = "10m"}
