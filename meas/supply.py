@@ -5,9 +5,9 @@ import os
 import sys
 
 from meas import spice
-from meas.periods import PeriodError, carrier_edges, fitted_frequency, period_ratio_min
-from meas.sweep import CARRIER_SWING
-from meas.wave import WaveError, read_wrdata
+from meas.periods import PeriodError
+from meas.sweep import record_carrier
+from meas.wave import WaveError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LNA_DECK = os.path.join(ROOT, "benches", "supply_lna.sp")
@@ -18,13 +18,6 @@ DELTA_INPUT_V = 0.02
 DELTA_SUPPLY_V = 0.05
 # The ring starts from one side, and its first period runs about 3 % short.
 SKIP = 2
-
-
-def carrier(path):
-    """Frequency fitted over the last ring node's edges, and the carrier's worst period ratio."""
-    time, (output, ring) = read_wrdata(path, columns=2)
-    frequency = fitted_frequency(carrier_edges(time, ring, SKIP))
-    return frequency, period_ratio_min(carrier_edges(time, output, SKIP, min_swing=CARRIER_SWING))
 
 
 def compose(lna, frequencies):
@@ -63,7 +56,7 @@ def main(argv=None):
         lna = spice.read_figures(os.path.join(folder, "lna.txt"), LNA_FIGURES)
         variables = {"outp_v": f"{lna['outp_v']:.9g}", "outn_v": f"{lna['outn_v']:.9g}"}
         spice.simulate_bench(folder, "core", arguments.header, arguments.netlist, CORE_DECK, variables)
-        runs = [carrier(os.path.join(folder, f"carrier_{index}.txt")) for index in range(4)]
+        runs = [record_carrier(os.path.join(folder, f"carrier_{index}.txt"), SKIP) for index in range(4)]
         figures = {"lna_cm_v": lna["lna_cm_v"], "lna_gain_50": lna["lna_gain_50"],
                    "carrier_khz": runs[0][0] / 1e3}
         figures.update(compose(lna, [frequency for frequency, _ in runs]))

@@ -36,18 +36,25 @@ def read_index(path):
 CARRIER_SWING = 0.85
 
 
-def measure(points, skip):
-    """Inputs, ring frequencies and the carrier's worst period ratio over every point.
+def record_carrier(record, skip):
+    """Ring frequency and the carrier's worst period ratio of one record of the carrier and the last ring node.
 
-    Each record holds the carrier and the last ring node. The frequency comes from the ring
-    node's slow edges, and the shortest period from the carrier, where a runt would show.
+    The frequency comes from the ring node's slow edges, and the shortest period from the
+    carrier, where a runt would show.
     """
+    time, (carrier, ring) = read_wrdata(record, columns=2)
+    frequency = fitted_frequency(carrier_edges(time, ring, skip))
+    return frequency, period_ratio_min(carrier_edges(time, carrier, skip, min_swing=CARRIER_SWING))
+
+
+def measure(points, skip):
+    """Inputs, ring frequencies and the carrier's worst period ratio over every point."""
     inputs, frequencies, ratios = [], [], []
     for value, record in points:
-        time, (carrier, ring) = read_wrdata(record, columns=2)
+        frequency, ratio = record_carrier(record, skip)
         inputs.append(value)
-        frequencies.append(fitted_frequency(carrier_edges(time, ring, skip)))
-        ratios.append(period_ratio_min(carrier_edges(time, carrier, skip, min_swing=CARRIER_SWING)))
+        frequencies.append(frequency)
+        ratios.append(ratio)
     return numpy.array(inputs), numpy.array(frequencies), min(ratios)
 
 
