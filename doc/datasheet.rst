@@ -65,7 +65,8 @@ Ports
      - Serial counts and end of sequence, low while TEST is low.
 
 In the implant only VDD, VSS, ELP, ELN, TX and IBIAS are bonded. The pulls on the open pads hold
-normal mode, and the power-on reset alone settles the chain.
+normal mode, and the power-on reset alone settles the chain, provided the supply rises from 0 V
+within 10 ms (Operating conditions).
 
 Operating conditions
 --------------------
@@ -80,6 +81,9 @@ Operating conditions
    * - Supply
      - 1.7 to 1.9 V
      -
+   * - Supply ramp
+     - from 0 V to the final supply in at most 10 ms
+     - a slower ramp fails, see below
    * - Temperature
      - 20 to 50 C
      -
@@ -95,6 +99,13 @@ Operating conditions
    * - Test mode
      - VTEST 1.000 V, CLK 32 MHz, TEST high
      - wafer sort only
+
+The 10 ms is the slowest ramp that the start-up benches run. The power-on reset waits for the
+supply to stop rising only while VDD rises faster than the threshold of its slope detector (about
+90 V/s, a ramp of about 20 ms to 1.8 V). On a slower ramp the reset can release SETTLE while the
+supply still rises. The rest of the ramp then moves the LNA's bias and outputs while its input
+gates, held by the pseudo-resistors, stay where they were settled, so the LNA is left off its bias
+with its gain low. In the implant RSTN is open, so nothing settles the chain again.
 
 IBIAS sets every current in the macro, and the conversion gain follows it. Its noise reaches the
 input mostly through the transconductor's bias line, which is low-passed on chip. The chain noise
@@ -201,8 +212,9 @@ gain was fitted to a tone.
 Normal operation
 ----------------
 
-The power-on reset holds the LNA's settle switches closed and the sequencer in reset until the
-supply has stopped rising and a short delay from a share of IBIAS has passed. The release comes
+On a supply ramp of at most 10 ms (Operating conditions), the power-on reset holds the LNA's
+settle switches closed and the sequencer in reset until the supply has stopped rising and a short
+delay from a share of IBIAS has passed. The release comes
 150 to 190 us after the end of a 10 ms ramp and 290 to 335 us after a 20 us ramp (start-up
 benches at the three corners). The chain is then within 20 mV and 2 % of its operating point, at
 most 18.8 us after the end of a 20 us ramp (``startup``).
