@@ -192,7 +192,8 @@ $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS)): $(BUILD)/layout/%.gds: layo
 
 # DATASHEET
 # The curves need matplotlib, which only the datasheet uses, so it lives in a venv of its own.
-# The results table is written from the values of the last signoff run of each configuration.
+# The results tables (the datasheet's and the README's) are written from the last signoff run of each
+# configuration: its values, its verdicts, and the logs of a failed row's samples.
 DOC_VENV := $(BUILD)/venv-doc
 DATASHEET_RUN := $(BUILD)/signoff/datasheet
 RESULTS_RUN ?= make test in this checkout
@@ -210,6 +211,8 @@ datasheet-plots: build $(DOC_VENV)/.done
 	$(DOC_VENV)/bin/python doc/plots.py $(foreach corner,$(CORNERS),$(corner)=$(DATASHEET_RUN)/spec/model/$(corner)/model_params.json) \
 		--electrode $(DATASHEET_RUN)-noise/spec/noise/tt/electrode.txt --out doc
 
+RESULTS_PAIRS = $(foreach config,$(CONFIGS),$(config)=$(BUILD)/signoff/$(basename $(notdir $(config))))
+
 datasheet-results:
-	python3 doc/results.py "$(RESULTS_RUN)" $(foreach config,$(CONFIGS),$(config)=$(BUILD)/signoff/$(basename $(notdir $(config)))/spec/values.csv) \
-		--out doc/results.rst
+	python3 doc/results.py "$(RESULTS_RUN)" $(RESULTS_PAIRS) --out doc/results.rst
+	python3 doc/results.py "$(RESULTS_RUN)" $(RESULTS_PAIRS) --markdown --readme --out README.md

@@ -109,20 +109,23 @@ with its gain low. In the implant RSTN is open, so nothing settles the chain aga
 
 IBIAS sets every current in the macro, and the conversion gain follows it. Its noise reaches the
 input mostly through the transconductor's bias line, which is low-passed on chip. The chain noise
-bench gives 0.019 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt in the
+bench gives 0.020 uVrms at the input for the shot noise of 1 uA (0.57 pA/sqrt(Hz)) at tt in the
 CI run below, so a reference with up to 20 pA/sqrt(Hz) of white noise between 300 Hz and 6 kHz
 adds under 1 uVrms.
 
 Results
 -------
 
-Every figure below comes from the CI run (``.ci/run``) on a clean clone of commit 67d57c3, which
-ended in SIGNOFF PASS for the chain and for both drawn cells. It predates the LNA's common mode at
-5/11 of the supply, the gains fitted to tones and the operating-point check, so several figures
-have moved since (Design failures, LNA), and the new mismatch rows are not in it. The view column says what each
-bench simulates. A blank corner is not run in CI: the self-test at ss_cold and ff_hot is recorded
-by ``make selftest-corners`` (21.09, 18.72 and 22.95 Hz/uV at tt, ss_cold and ff_hot on df27d54),
-and the slow ramp by ``make startup-corners`` (0 us at both). A row with settings of its own
+Every figure below comes from the CI run (``.ci/run``) on a clean clone of commit 5dd33a8 with an
+empty HOME, which ended in SIGNOFF OPEN for the chain and SIGNOFF PASS for both drawn cells; the
+commits after it change only the documents, the table's generator and its tests. Eight rows
+fail: in some of their mismatch samples the operating point fell back to a transient one and the
+bench gave no figure. Each of them is on the open items list, and the table gives the range of the
+samples that did give a figure and counts those that did not. The status column is signoff's
+verdict, and the view column says what each bench simulates. A blank corner is not run in CI:
+the self-test at ss_cold and ff_hot is recorded by ``make selftest-corners`` (21.09, 18.72 and
+22.95 Hz/uV at tt, ss_cold and ff_hot on df27d54), and the slow ramp by ``make startup-corners``
+(0 us at both on df27d54); neither has been rerun on the present design. A row with settings of its own
 names them beside its figure (a 10 ms ramp, IBIAS 1 ms late). The noise rows are ``.noise``
 estimates. The sequencer's slacks and violation counts are the worse of the slow (ss, 100 C,
 1.60 V) and fast (ff, -40 C, 1.95 V) corners, routed on sky130hd at 32 MHz with a 5 % derate and
@@ -224,7 +227,8 @@ input gate to its output or bias line, and resets the sequencer. A tester can us
 chain at any time. In the implant RSTN is open and its pull-up keeps it high.
 
 After an artefact of 20 mV at the electrodes the LNA outputs return within 10 mV of rest in
-1.9 s at tt, 3.7 s at ss_cold and 1.1 s at ff_hot (``artefact_recovery``). The electrodes' hold
+1.8 s at tt, 2.9 s at ss_cold and 1.4 s at ff_hot (``artefact_recovery`` in the CI run of
+5dd33a8). The electrodes' hold
 and the LNA's high-pass corner, below 2 Hz at every corner, set that time.
 
 Tester procedure

@@ -258,6 +258,14 @@ Power-on reset
   filter then held NBF 8.5 mV under NB, which rose 11 mV more with the supply, and NBF follows only
   through 4 GOhm. Fixed by a buffer between the detector's output and XMst. Both points then
   settle by the end of the ramp (0 us, ``signoff sim`` of 67da0c5 at both).
+- **A supply ramp slower than the slope detector's threshold leaves the LNA off its bias.** The
+  detector holds the reset only while VDD rises faster than about 90 V/s, a ramp of about 20 ms to
+  1.8 V. On a slower ramp the level detector alone releases SETTLE while the supply still rises,
+  and the rest of the ramp moves VBP and the LNA outputs while the input gates stay where they were
+  settled, so the gain stays low until RSTN settles the chain again, which nothing does in the
+  implant. No project bench runs a ramp slower than 10 ms, and none was run for this note. Fixed in
+  the documents: the datasheet's operating conditions ask for a ramp from 0 V of at most 10 ms,
+  the slowest that the start-up benches run.
 
 Layout
 ------

@@ -1,13 +1,25 @@
-"""Write the datasheet's results table from the values that signoff run left for each configuration."""
+"""Write the datasheet's results table from what signoff run left for each configuration.
+
+Each configuration's run folder (build/signoff/NAME) gives the values (spec/values.csv), the
+verdict of each row (report.json), and, for a row that failed, the figures that its mismatch
+samples printed in their own logs (spec/BENCH/CORNER_sample_N/), since values.csv leaves out a
+row whose samples did not all give a value.
+"""
 
 import argparse
 import csv
+import glob
+import json
 import os
+import re
 import sys
 import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-HEADINGS = ("Row", "Limit", "tt", "ss_cold", "ff_hot", "View")
+HEADINGS = ("Row", "Limit", "tt", "ss_cold", "ff_hot", "Status", "View")
+LOGS = ("command.log", "post.log", "run.log")
+README_START = "<!-- results: written by make datasheet-results (doc/results.py), do not edit by hand -->"
+README_END = "<!-- end of results -->"
 
 # VIEW OF EACH ROW
 # What each bench simulates, as the configuration and the decks set it up.
@@ -81,6 +93,60 @@ def read_values(path):
     return values
 
 
+def read_verdicts(path):
+    """{row: status text} from a report.json: "met", "fails: ..." or the stretch note's words."""
+    try:
+        with open(path) as handle:
+            spec = json.load(handle)["checks"]["spec"]
+        items, notes = spec["items"], spec.get("notes", [])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: no spec check ({error})") from None
+    verdicts = {}
+    for item in items:
+        if item.get("status") == "pass":
+            verdicts[item["name"]] = "met"
+        else:
+            # signoff's text starts with what went wrong, then where: "2 of 10 runs gave no value: at ..."
+            what = item.get("text", "").split(":", 1)[0].strip()
+            text = f"fails: {what}" if what else "fails"
+            verdicts[item["name"]] = text + (" (open item)" if "pending" in item else "")
+    for note in notes:
+        stretch = re.match(r"stretch row (\w+), ([^:]+):", note)
+        if stretch:
+            verdicts[stretch.group(1)] = f"stretch, {stretch.group(2)}"
+    return verdicts
+
+
+def sample_values(run, row, corner):
+    """The figure that each of a row's mismatch samples at a corner printed: (values, runs).
+
+    Each sample's figure is the last line NAME = NUMBER of the first log in LOGS that has one.
+    """
+    bench, name = row["figure"].split(".", 1)
+    line = re.compile(rf"^{re.escape(name)} = (\S+)\s*$")
+    folders = glob.glob(os.path.join(run, "spec", bench, f"{corner}_sample_*"))
+    values = []
+    for folder in folders:
+        found = None
+        for log in LOGS:
+            try:
+                with open(os.path.join(folder, log), errors="replace") as handle:
+                    for text in handle:
+                        match = line.match(text)
+                        if match:
+                            try:
+                                found = float(match.group(1))
+                            except ValueError:
+                                raise ResultsError(f"{folder}/{log}: {text.strip()!r} is not a number") from None
+            except FileNotFoundError:
+                continue
+            if found is not None:
+                break
+        if found is not None:
+            values.append(found)
+    return values, len(folders)
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     unit = row.get("unit", "")
@@ -117,26 +183,43 @@ def corner_text(values, corner):
     return ""
 
 
+def failed_corner_text(run, row, corner):
+    """A failed row's samples at a corner, those that gave a figure and those that did not."""
+    values, runs = sample_values(run, row, corner)
+    if not runs:
+        return ""
+    missing = runs - len(values)
+    if not values:
+        return f"none of {runs} samples gave a value"
+    return (f"{number(min(values))} to {number(max(values))} ({len(values)} of {runs} samples, "
+            f"{missing} gave no value)")
+
+
 def records(configs):
-    """Name, limit, the three corners' cells and the view of every row, in the files' order."""
-    for config, values_path in configs:
-        values = read_values(values_path)
+    """Name, limit, the three corners' cells, the verdict and the view of every row, in the files' order."""
+    for config, run in configs:
+        values = read_values(os.path.join(run, "spec", "values.csv"))
+        verdicts = read_verdicts(os.path.join(run, "report.json"))
         for row in read_rows(config):
             name = row["name"]
+            if name not in verdicts:
+                raise ResultsError(f"{run}/report.json: no verdict for row {name}")
             title = name + (" (stretch)" if row.get("stretch") else "")
             cells = [corner_text(values.get(name, {}), corner) for corner in CORNERS]
+            if not any(cells) and verdicts[name] != "met" and row.get("samples"):
+                cells = [failed_corner_text(run, row, corner) for corner in CORNERS]
             if not any(cells):
                 cells[0] = "not measured"
-            yield [title, limit_text(row)] + cells + [VIEWS.get(name, DEFAULT_VIEW)]
+            yield [title, limit_text(row)] + cells + [verdicts[name], VIEWS.get(name, DEFAULT_VIEW)]
 
 
 def table(configs, run):
     lines = [
-        f".. Generated by doc/results.py from the values of {run}. Do not edit by hand.",
+        f".. Generated by doc/results.py from the values, verdicts and sample logs of {run}. Do not edit by hand.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 22 16 14 14 14 20",
+        "   :widths: 18 13 13 13 13 13 17",
         "",
     ]
     for record in [list(HEADINGS)] + list(records(configs)):
@@ -151,22 +234,39 @@ def markdown(configs):
     return "\n".join(lines) + "\n"
 
 
+def replace_in_readme(path, text):
+    """Put a Markdown table between the README's two results markers."""
+    try:
+        with open(path) as handle:
+            readme = handle.read()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error}") from None
+    start, end = readme.find(README_START), readme.find(README_END)
+    if start < 0 or end < start:
+        raise ResultsError(f"{path}: no results markers")
+    return readme[: start + len(README_START)] + "\n" + text + readme[end:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="what made the values, for the table's first line")
-    parser.add_argument("pairs", nargs="+", help="CONFIG=VALUES pairs of a configuration and its values.csv")
+    parser.add_argument("pairs", nargs="+", help="CONFIG=RUN pairs of a configuration and its signoff run folder")
     parser.add_argument("--out", required=True)
     parser.add_argument("--markdown", action="store_true", help="a Markdown table, for the README")
+    parser.add_argument("--readme", action="store_true",
+                        help="with --markdown: put the table between the results markers of the file --out")
     arguments = parser.parse_args(argv)
 
     configs = []
     for pair in arguments.pairs:
         if "=" not in pair:
-            print(f"results: {pair!r} is not CONFIG=VALUES", file=sys.stderr)
+            print(f"results: {pair!r} is not CONFIG=RUN", file=sys.stderr)
             return 2
         configs.append(tuple(pair.split("=", 1)))
     try:
         text = markdown(configs) if arguments.markdown else table(configs, arguments.run)
+        if arguments.readme:
+            text = replace_in_readme(arguments.out, text)
     except (ResultsError, KeyError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

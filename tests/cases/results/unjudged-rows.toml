@@ -1,0 +1,5 @@
+[[spec]]
+name = "unjudged"
+figure = "gain.hz_per_uv"
+max = 1
+unit = "Hz/uV"
