@@ -117,6 +117,23 @@ def read_verdicts(path):
     return verdicts
 
 
+def last_figure(path, line):
+    """The number of the last line of a log that matches line, or None where the log has none."""
+    found = None
+    try:
+        with open(path, errors="replace") as handle:
+            for text in handle:
+                match = line.match(text)
+                if match:
+                    try:
+                        found = float(match.group(1))
+                    except ValueError:
+                        raise ResultsError(f"{path}: {text.strip()!r} is not a number") from None
+    except FileNotFoundError:
+        return None
+    return found
+
+
 def sample_values(run, row, corner):
     """The figure that each of a row's mismatch samples at a corner printed: (values, runs).
 
@@ -127,23 +144,10 @@ def sample_values(run, row, corner):
     folders = glob.glob(os.path.join(run, "spec", bench, f"{corner}_sample_*"))
     values = []
     for folder in folders:
-        found = None
-        for log in LOGS:
-            try:
-                with open(os.path.join(folder, log), errors="replace") as handle:
-                    for text in handle:
-                        match = line.match(text)
-                        if match:
-                            try:
-                                found = float(match.group(1))
-                            except ValueError:
-                                raise ResultsError(f"{folder}/{log}: {text.strip()!r} is not a number") from None
-            except FileNotFoundError:
-                continue
-            if found is not None:
-                break
-        if found is not None:
-            values.append(found)
+        found = (last_figure(os.path.join(folder, log), line) for log in LOGS)
+        value = next((figure for figure in found if figure is not None), None)
+        if value is not None:
+            values.append(value)
     return values, len(folders)
 
 
