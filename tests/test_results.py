@@ -13,7 +13,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-RUN = [(case("run-rows.toml"), case("run"))]
+RUN = [(case("rows.toml"), case("run"))]
 
 
 class ResultsTable(unittest.TestCase):

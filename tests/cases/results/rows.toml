@@ -18,3 +18,10 @@ figure = "startup.settle_us"
 max = 1000
 unit = "us"
 at = {tramp = "10m"}
+
+[[spec]]
+name = "quiet"
+figure = "noise.uvrms"
+max = 3.5
+unit = "uVrms"
+stretch = true
